@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Trim at 27 C by a successive-approximation search on the channel's DC output, then the residual at -40 and 85 C."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SPAN = 2e-3  # the dc sweep of vd, -1 mV to +1 mV
+
+DECK = """trim drift
+.include {header}
+.include {netlist}
+.include {root}/benches/frame_static.sp
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+.control
+option temp=27
+alterparam cal=1
+set code = 0
+foreach bit 64 32 16 8 4 2 1
+  let trial = $code + $bit
+  set trial = "$&trial"
+  alterparam code = $trial
+  reset
+  op
+  if v(outp) - v(outn) > 0
+    set code = $trial
+  end
+end
+echo "trim_code = $code"
+
+alterparam code = $code
+alterparam cal = 0
+foreach temp 27 -40 85
+  option temp=$temp
+  reset
+  dc vd -1e-3 1e-3 2e-3
+  let low = v(outp)[0] - v(outn)[0]
+  let high = v(outp)[1] - v(outn)[1]
+  echo "sweep $temp $&low $&high"
+end
+.endc
+.end
+"""
+
+
+class BadRun(Exception):
+    pass
+
+
+def residual_uv(low, high, span=SPAN):
+    """Input-referred output at zero input, from the ends of a symmetric sweep of the input."""
+    gain = (high - low) / span
+    if gain <= 0:
+        raise BadRun(f"the DC gain is {gain:g}, not positive")
+    return (low + high) / 2 / gain * 1e6
+
+
+def sweeps(log):
+    """{temperature: (low, high)} from the lines that the deck echoes."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("sweep "):
+            fields = line.split()
+            if len(fields) != 4:
+                raise BadRun(f"garbled line: {line!r}")
+            try:
+                found[int(fields[1])] = (float(fields[2]), float(fields[3]))
+            except ValueError:
+                raise BadRun(f"garbled line: {line!r}") from None
+    missing = {27, -40, 85} - set(found)
+    if missing:
+        raise BadRun(f"no sweep at {sorted(missing)} C")
+    return found
+
+
+def figures(log):
+    code = re.search(r"(?m)^trim_code = (\d+)$", log)
+    if not code:
+        raise BadRun("no trim code in the log")
+    found = sweeps(log)
+    return {
+        "trim_code": int(code[1]),
+        "residual_trim_uv": residual_uv(*found[27]),
+        "residual_cold_uv": residual_uv(*found[-40]),
+        "residual_hot_uv": residual_uv(*found[85]),
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        deck = folder / "drift.sp"
+        deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
+        (folder / "drift.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"(?mi)^(error|.*simulation\(s\) aborted)", done.stdout):
+            raise BadRun(f"ngspice failed; see {folder / 'drift.log'}")
+        values = figures(done.stdout)
+    except (BadRun, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Figures of the channel benches, from the data files that the decks write with wrdata."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class BadData(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadData(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BadData(f"{path}: fewer than two rows of data")
+    names, rows = lines[0], lines[1:]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names):
+            raise BadData(f"{path}:{number}: {len(row)} fields where the header names {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise BadData(f"{path}:{number}: a field is not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise BadData(f"{path}:{number}: a field is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise BadData(f"no column {name!r} among {', '.join(table)}")
+    return table[name]
+
+
+def window(times, values, start, stop):
+    """The samples with start <= t <= stop; the window must lie inside the run."""
+    if start >= stop or start < times[0] or stop > times[-1]:
+        raise BadData(f"window {start:g} to {stop:g} s is not inside the run ({times[0]:g} to {times[-1]:g} s)")
+    picked = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
+    if len(picked) < 2:
+        raise BadData(f"window {start:g} to {stop:g} s holds fewer than two samples")
+    return picked
+
+
+def mean(times, values, start, stop):
+    """Time average by the trapezoidal rule, so an uneven time step weighs no sample twice."""
+    picked = window(times, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(picked, picked[1:]))
+    return area / (picked[-1][0] - picked[0][0])
+
+
+def crossing(times, values, level, rising=True, after=None):
+    """First time after `after` at which the signal crosses level in the given direction, interpolated."""
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if after is not None and t1 <= after:
+            continue
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise BadData(f"the signal never {'rises' if rising else 'falls'} through {level:g}")
+
+
+def dc_gain(table, source, output):
+    """Slope of output against the swept source, end to end."""
+    x, y = column(table, source), column(table, output)
+    if x[-1] == x[0]:
+        raise BadData("the sweep has no span")
+    return (y[-1] - y[0]) / (x[-1] - x[0])
+
+
+def step_peak(times, values, changes, before, after):
+    """Largest departure from the level held just before each change, over `after` seconds from it."""
+    worst = 0.0
+    for change in changes:
+        level = mean(times, values, change - before, change)
+        for _, value in window(times, values, change, change + after):
+            worst = max(worst, abs(value - level))
+    return worst
+
+
+def settling_time(times, values, start, stop, tolerance, floor):
+    """Time from start until the signal stays within tolerance of its value at stop.
+
+    A final value below floor means the circuit never started, and the whole phase is returned."""
+    picked = window(times, values, start, stop)
+    final = picked[-1][1]
+    if abs(final) < floor:
+        return stop - start
+    outside = [time for time, value in picked if abs(value - final) > tolerance * abs(final)]
+    return (outside[-1] if outside else start) - start
+
+
+def edges(times, values, level, after):
+    """Every crossing of level, either way, after the given time."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t1 > after and (v0 < level) != (v1 < level):
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def channel_figures(folder, vdd):
+    gain = dc_gain(read_table(folder / "gain.dat"), "v(vd)", "v(outp,outn)")
+    if gain <= 0:
+        raise BadData(f"the DC gain is {gain:g}, not positive")
+    table = read_table(folder / "channel.dat")
+    times, out = column(table, "time"), column(table, "v(outp,outn)")
+    enable = crossing(times, column(table, "v(en)"), vdd / 2)
+    done = crossing(times, column(table, "v(done)"), vdd / 2)
+    # the gain changes are where the switch selects move, after calibration
+    changes = sorted(edges(times, column(table, "v(sel12)"), vdd / 2, done) + edges(times, column(table, "v(sel3)"), vdd / 2, done))
+    first = changes[0] if changes else times[-1]
+    figures = {
+        "gain_dc": gain,
+        "cal_time_us": (done - enable) * 1e6,
+        "residual_uv": mean(times, out, first - 1.5e-6, first) / gain * 1e6,
+    }
+    if changes:
+        if len(changes) != 4:
+            raise BadData(f"{len(changes)} gain changes after calibration, where the bench makes 4")
+        figures["step_mv"] = step_peak(times, out, changes, 1e-6, 4.5e-6) * 1e3
+        figures["power_mw"] = -mean(times, column(table, "i(vdd)"), times[-1] - 2e-6, times[-1]) * vdd * 1e3
+    return figures
+
+
+def startup_figures(folder, floor):
+    table = read_table(folder / "startup.dat")
+    times, core = column(table, "time"), column(table, "core")
+    # supply ramp from 1 us with en tied to it, then en low at 20 us and high again at 30 us
+    return {
+        "power_on_us": settling_time(times, core, 1e-6, 20e-6, 0.05, floor) * 1e6,
+        "enable_us": settling_time(times, core, 30e-6, times[-1], 0.05, floor) * 1e6,
+        "core_on_ua": mean(times, core, 19e-6, 20e-6) * 1e6,
+        "core_enable_ua": mean(times, core, times[-1] - 1e-6, times[-1]) * 1e6,
+        "core_off_ua": mean(times, core, 28e-6, 30e-6) * 1e6,
+    }
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("channel", "startup"):
+        print("usage: measure.py channel|startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        if argv[1] == "channel":
+            figures = channel_figures(folder, float(os.environ["SIGNOFF_VDD"]))
+        else:
+            figures = startup_figures(folder, 10e-6 / 3)
+    except (BadData, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,59 @@
+opamp_fd alone, open loop with the load of the first integrator
+
+* reference current follows the lofcal_bias spread over the corners
+.param iref = {vdd < 1.7 ? 7.8u : (vdd > 1.9 ? 13u : 10u)}
+
+vdd vdd 0 {vdd}
+vcm vcm 0 0.5
+iib ib 0 {iref}
+
+* unity-gain DC feedback through 1 MH, AC drive on top of it
+lfbp outn fbp 1e6
+lfbn outp fbn 1e6
+cfbp fbp 0 1
+cfbn fbn 0 1
+vip inp fbp dc 0 ac 0.5
+vin inn fbn dc 0 ac 0.5 180
+
+* C1 and R_Q into a summing node that carries A1 (100k, 5p), R_FB and the wiring
+xc1p outp sump sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
+xc1n outn sumn sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
+xrqp outp sump 0 sky130_fd_pr__res_high_po w=1 l=59.7
+xrqn outn sumn 0 sky130_fd_pr__res_high_po w=1 l=59.7
+xrfp sump vcm 0 sky130_fd_pr__res_high_po w=1 l=59.7
+xrfn sumn vcm 0 sky130_fd_pr__res_high_po w=1 l=59.7
+ra1p sump vcm 100k
+ra1n sumn vcm 100k
+ca1p sump 0 5.01p
+ca1n sumn 0 5.01p
+
+* R2 into the second op-amp's virtual ground
+xr2p outp vcm 0 sky130_fd_pr__res_high_po w=1 l=59.7
+xr2n outn vcm 0 sky130_fd_pr__res_high_po w=1 l=59.7
+
+* wire loads
+cwip inp 0 10f
+cwin inn 0 10f
+cwop outp 0 10f
+cwon outn 0 10f
+cwcm vcm 0 50f
+
+xop vdd 0 ib vcm inp inn outp outn opamp_fd
+
+.control
+save vdd#branch outp outn inp inn
+op
+let opamp_idd_ua = -vdd#branch * 1e6
+let opamp_vocm = (v(outp) + v(outn)) / 2
+print opamp_idd_ua opamp_vocm
+
+ac dec 40 10 1g
+let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let phase_deg = 180 / pi * cph((v(outp) - v(outn)) / (v(inp) - v(inn)))
+meas ac opamp_gain_db find gain_db at=10
+meas ac gbw when gain_db=0 fall=1
+meas ac phase_at_gbw find phase_deg when gain_db=0 fall=1
+let opamp_gbw_mhz = gbw / 1e6
+print opamp_gbw_mhz
+.endc
+.end

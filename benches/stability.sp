@@ -1,0 +1,100 @@
+loop stability in place, Tian's double injection at zero-volt probes
+.include frame_static.sp
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+.control
+
+* Each loop is broken by a pair of 0 V probes, one per side, with a current source on the load side.
+* The DM loops use the probes in the level, the CMFB loops the probes inside opamp_fd.
+* Middlebrook's combination of the two injections, T = (Tv*Ti - 1)/(Tv + Ti + 2), is Tian's loop gain.
+* the A1 common-mode loop is broken in the channel level, between a1_load and the summing nodes
+foreach loop opamp1 cmfb1 opamp2 cmfb2 a1_cm
+    set bq = xchan.xtt
+    if $loop = opamp1
+      set k = 1
+      set mode = 1
+      set vprobe = vpr1
+      set iprobe = ipr1
+      set driver = p1
+    end
+    if $loop = cmfb1
+      set k = 1
+      set mode = 0
+      set vprobe = xop1.vprobe
+      set iprobe = ipr1
+      set driver = xop1.drv
+    end
+    if $loop = opamp2
+      set k = 2
+      set mode = 1
+      set vprobe = vpr2
+      set iprobe = ipr2
+      set driver = p2
+    end
+    if $loop = cmfb2
+      set k = 2
+      set mode = 0
+      set vprobe = xop2.vprobe
+      set iprobe = ipr2
+      set driver = xop2.drv
+    end
+    if $loop = a1_cm
+      set bq = xchan
+      set mode = 0
+      set vprobe = vprcm
+      set iprobe = iprcm
+      set driver = l
+    end
+    if $mode = 1
+      set phase = 180
+    else
+      set phase = 0
+    end
+
+    * voltage injection
+    alter @v.{$bq}.{$vprobe}p[acmag]=1
+    alter @v.{$bq}.{$vprobe}n[acmag]=1
+    alter @v.{$bq}.{$vprobe}n[acphase]=$phase
+    ac dec 40 100 2g
+    alter @v.{$bq}.{$vprobe}p[acmag]=0
+    alter @v.{$bq}.{$vprobe}n[acmag]=0
+    alter @v.{$bq}.{$vprobe}n[acphase]=0
+    if $mode = 1
+      let va = v({$bq}.{$driver}p) - v({$bq}.{$driver}n)
+    else
+      let va = v({$bq}.{$driver}p) + v({$bq}.{$driver}n)
+    end
+    * the load side sits 1 V above the driver side on each probe
+    let tv = -va / (va + 2)
+    set vplot = $curplot
+
+    * current injection
+    alter @i.{$bq}.{$iprobe}p[acmag]=1
+    alter @i.{$bq}.{$iprobe}n[acmag]=1
+    alter @i.{$bq}.{$iprobe}n[acphase]=$phase
+    ac dec 40 100 2g
+    alter @i.{$bq}.{$iprobe}p[acmag]=0
+    alter @i.{$bq}.{$iprobe}n[acmag]=0
+    alter @i.{$bq}.{$iprobe}n[acphase]=0
+    if $mode = 1
+      let ir = -(i(v.{$bq}.{$vprobe}p) - i(v.{$bq}.{$vprobe}n))
+    else
+      let ir = -(i(v.{$bq}.{$vprobe}p) + i(v.{$bq}.{$vprobe}n))
+    end
+    let ti = -ir / (ir + 2)
+
+    * loop gain, unity-gain frequency and phase margin
+    let tv = {$vplot}.tv
+    let loop = (tv * ti - 1) / (tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_ph = 180 / pi * cph(loop)
+    let loop_ph = loop_ph - 360 * floor((loop_ph[0] + 180) / 360)
+    meas ac ugf when loop_db=0 fall=1
+    meas ac ph_ugf find loop_ph when loop_db=0 fall=1
+    let pm_{$loop}_deg = 180 + ph_ugf
+    let ugf_{$loop}_mhz = ugf / 1e6
+    print pm_{$loop}_deg ugf_{$loop}_mhz
+end
+.endc
+.end

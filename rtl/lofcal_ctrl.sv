@@ -1,0 +1,117 @@
+// Offset calibration and gain control for one baseband channel.
+// After en is released, we wait five cycles and then run a 7-bit
+// successive-approximation search on the trim DAC, strobing the comparator
+// on a rising edge and deciding each bit on the falling edge that follows.
+// The first three decisions are followed by an extra cycle of settling
+// because the biquad rings after a large code step. When the search ends,
+// cal drops, done rises and sel12/sel3 follow a filtered copy of gain.
+
+module lofcal_ctrl (
+    input  logic       clk,
+    input  logic       en,
+    input  logic [1:0] gain,
+    input  logic       cmp_q,
+    output logic [6:0] d,
+    output logic       cal,
+    output logic       cmp_clk,
+    output logic       sel12,
+    output logic       sel3,
+    output logic       done
+);
+
+  // Reset release
+  logic en_meta, rst_n;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      en_meta <= 1'b0;
+      rst_n   <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      rst_n   <= en_meta;
+    end
+
+  // Strobe schedule
+  // The count runs from the first rising edge after release. Strobes at
+  // 4, 6, 8 and 10 give bits 5 to 3 an extra cycle (1.5 us after the
+  // previous decision), then 11, 12 and 13 follow at one a cycle.
+  logic [3:0] count;
+  logic       strobe_due;
+  logic       strobe_rise, strobe_fall;
+
+  always_comb
+    case (count)
+      4'd4, 4'd6, 4'd8, 4'd10, 4'd11, 4'd12, 4'd13: strobe_due = 1'b1;
+      default: strobe_due = 1'b0;
+    endcase
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count       <= 4'd0;
+      strobe_rise <= 1'b0;
+    end else begin
+      if (count != 4'd15) count <= count + 4'd1;
+      if (strobe_due) strobe_rise <= ~strobe_rise;
+    end
+
+  // The strobe is the difference of a rising-edge and a falling-edge toggle,
+  // so it is high from a rising edge to the next falling edge and comes
+  // straight from flops without gating the clock.
+  assign cmp_clk = strobe_rise ^ strobe_fall;
+
+  // Search
+  logic [6:0] code, trial;
+  logic       finished;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      strobe_fall <= 1'b0;
+      code        <= 7'b1000000;
+      trial       <= 7'b1000000;
+      finished    <= 1'b0;
+    end else begin
+      strobe_fall <= strobe_rise;
+      if (cmp_clk && !finished) begin
+        // Keep the trial bit while the output is still positive.
+        code  <= (cmp_q ? code : code & ~trial) | (trial >> 1);
+        trial <= trial >> 1;
+        if (trial[0]) finished <= 1'b1;
+      end
+    end
+
+  assign d    = code;
+  assign cal  = ~finished;
+  assign done = finished;
+
+  // Gain select
+  // Two synchronized samples must agree before a value is taken, so a
+  // change of both bits never shows an intermediate setting.
+  logic [1:0] gain_meta, gain_sync, gain_last;
+  logic       sel12_q, sel3_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      gain_meta <= 2'd0;
+      gain_sync <= 2'd0;
+      gain_last <= 2'd0;
+      sel12_q   <= 1'b1;
+      sel3_q    <= 1'b1;
+    end else begin
+      gain_meta <= gain;
+      gain_sync <= gain_meta;
+      gain_last <= gain_sync;
+
+      // 30 dB until the search is over, then 30, 18, 6 and 6 dB
+      if (!finished) begin
+        sel12_q <= 1'b1;
+        sel3_q  <= 1'b1;
+      end else if (gain_sync == gain_last) begin
+        sel12_q <= gain_sync == 2'd0;
+        sel3_q  <= !gain_sync[1];
+      end
+    end
+
+  assign sel12 = sel12_q;
+  assign sel3  = sel3_q;
+
+endmodule

@@ -1,0 +1,42 @@
+* constant-gm bias for A1, op-amps, CMFB and trim DAC
+.subckt lofcal_bias vdd vss en vbp ib_op1 ib_op2 ib_cm ib_dac
+
+* beta multiplier, K = 4
+* unit pMOS is A1's input unit: gm/Id near 15 at 10 uA, well on its own source
+xm1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+* four separate units, so K is set by count and each draws its own mismatch
+xm2a gn g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+xm2b gn g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+xm2c gn g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+xm2d gn g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+* R_B = 10 kOhm: unit gm of 150 uS at tt (simulated gm*R_B = 1.50, not the square-law 1.0)
+xrb vdd s2 vss sky130_fd_pr__res_high_po w=1 l=29.5
+* lvt nMOS mirror: the stack of both lvt thresholds fits 1.62 V at -40 C
+xm3 g1 gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm4 gn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* start-up: x low while no current flows, so xm7 pushes current into the nMOS diode
+xm5 x g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9 $ unit copy senses the core current
+xm6 x en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down, well under 1 uA
+xm7 gn x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+xm8 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm9 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm10 g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm12 x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 10 uA sinks for the op-amps and the A1 CMFB
+xm13 ib_op1 gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm14 ib_op2 gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm15 ib_cm gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* tail reference: A1's tails copy this long device, so their current follows the core
+* despite their larger drain-source voltage
+xm17 vbp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm18 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ Vdsat about 0.1 V
+xm19 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 10 uA source for the trim DAC, from the tail reference so the DAC tracks gm
+xm16 ib_dac vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+.ends lofcal_bias

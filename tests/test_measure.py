@@ -1,0 +1,180 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def write(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def ramp(start, stop, count):
+    return [start + (stop - start) * k / (count - 1) for k in range(count)]
+
+
+# averages and crossings
+
+def test_mean_of_a_known_level_on_an_uneven_grid():
+    times = [0, 1e-6, 1.1e-6, 3e-6, 4e-6]
+    values = [2e-3] * 5
+    assert measure.mean(times, values, 0, 4e-6) == pytest.approx(2e-3)
+
+
+def test_mean_weighs_by_time_not_by_sample():
+    times = [0, 1, 1.001, 1.002, 2]
+    values = [0, 0, 1, 1, 1]
+    assert measure.mean(times, values, 0, 2) == pytest.approx(0.4995 + 0.0005, rel=1e-3)
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(measure.BadData):
+        measure.mean([0, 1, 2], [0, 0, 0], 1, 3)
+
+
+def test_crossing_rising_and_falling():
+    times = [0, 1, 2, 3]
+    values = [0, 1.8, 1.8, 0]
+    assert measure.crossing(times, values, 0.9) == pytest.approx(0.5)
+    assert measure.crossing(times, values, 0.9, rising=False) == pytest.approx(2.5)
+    with pytest.raises(measure.BadData):
+        measure.crossing(times, [0, 0, 0, 0], 0.9)
+
+
+# gain and steps
+
+def test_dc_gain_sign_and_size():
+    table = {"v(vd)": [-1e-3, 1e-3], "v(outp,outn)": [-31.6e-3, 31.6e-3]}
+    assert measure.dc_gain(table, "v(vd)", "v(outp,outn)") == pytest.approx(31.6)
+    table["v(outp,outn)"].reverse()
+    assert measure.dc_gain(table, "v(vd)", "v(outp,outn)") == pytest.approx(-31.6)
+
+
+def test_step_peak_takes_the_worst_change_in_either_order():
+    times = ramp(0, 10e-6, 1001)
+    def signal(first, second):
+        return [first if 2.01e-6 <= t < 3e-6 else second if 6.01e-6 <= t < 7e-6 else 0.0 for t in times]
+    assert measure.step_peak(times, signal(4e-3, -7e-3), (2e-6, 6e-6), 1e-6, 2e-6) == pytest.approx(7e-3)
+    assert measure.step_peak(times, signal(-7e-3, 4e-3), (2e-6, 6e-6), 1e-6, 2e-6) == pytest.approx(7e-3)
+
+
+def test_step_peak_is_relative_to_the_level_before():
+    times = ramp(0, 10e-6, 1001)
+    values = [5e-3 if t < 4.01e-6 else 8e-3 for t in times]
+    assert measure.step_peak(times, values, (4e-6,), 1e-6, 2e-6) == pytest.approx(3e-3)
+
+
+# start-up
+
+def test_settling_time_of_an_exponential():
+    times = ramp(0, 20e-6, 20001)
+    values = [10e-6 * (1 - math.exp(-max(t - 1e-6, 0) / 1e-6)) for t in times]
+    # within 5 % after three time constants
+    assert measure.settling_time(times, values, 1e-6, 20e-6, 0.05, 10e-6 / 3) == pytest.approx(3e-6, rel=0.01)
+
+
+def test_settling_time_fails_a_bias_that_never_starts():
+    times = ramp(0, 20e-6, 2001)
+    leakage = [1e-9] * len(times)
+    assert measure.settling_time(times, leakage, 1e-6, 20e-6, 0.05, 10e-6 / 3) == pytest.approx(19e-6)
+
+
+# whole benches from files
+
+def channel_files(folder, gain=31.6, offset=0.2e-3, sign=1, changes=(21.5e-6, 26.5e-6, 31.5e-6, 36.5e-6), glitch=0.0):
+    write(folder / "gain.dat", ["v-sweep", "v(vd)", "v(outp,outn)"],
+          [[-1e-3, -1e-3, sign * -gain * 1e-3], [1e-3, 1e-3, sign * gain * 1e-3]])
+    selects = {21.5e-6: (0, 1), 26.5e-6: (0, 0), 31.5e-6: (0, 1), 36.5e-6: (1, 1)}
+    rows = []
+    for t in ramp(0, 42e-6, 4201):
+        en = 1.8 if t > 1e-6 else 0.0
+        done = 1.8 if t > 18e-6 else 0.0
+        sel12, sel3 = 1, 1
+        for change in changes:
+            if t > change:
+                sel12, sel3 = selects[change]
+        out = gain * offset + (glitch if any(change < t < change + 0.2e-6 for change in changes[1:2]) else 0.0)
+        rows.append([t, out, en, done, 1.8 * sel12, 1.8 * sel3, -1.8e-3])
+    return write(folder / "channel.dat", ["time", "v(outp,outn)", "v(en)", "v(done)", "v(sel12)", "v(sel3)", "i(vdd)"], rows)
+
+
+def test_channel_figures(tmp_path):
+    channel_files(tmp_path)
+    figures = measure.channel_figures(tmp_path, 1.8)
+    assert figures["residual_uv"] == pytest.approx(200, rel=1e-3)
+    assert figures["cal_time_us"] == pytest.approx(17, abs=0.02)
+    assert figures["power_mw"] == pytest.approx(3.24, rel=1e-3)
+    assert figures["step_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_channel_step_finds_a_glitch_of_either_sign(tmp_path):
+    channel_files(tmp_path, glitch=4e-3)
+    assert measure.channel_figures(tmp_path, 1.8)["step_mv"] == pytest.approx(4, rel=1e-6)
+    channel_files(tmp_path, glitch=-6e-3)
+    assert measure.channel_figures(tmp_path, 1.8)["step_mv"] == pytest.approx(6, rel=1e-6)
+
+
+def test_channel_needs_every_gain_change(tmp_path):
+    channel_files(tmp_path, changes=(21.5e-6, 26.5e-6, 31.5e-6))
+    with pytest.raises(measure.BadData):
+        measure.channel_figures(tmp_path, 1.8)
+
+
+def test_channel_rejects_a_negative_gain(tmp_path):
+    channel_files(tmp_path, sign=-1)
+    with pytest.raises(measure.BadData):
+        measure.channel_figures(tmp_path, 1.8)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(measure.BadData):
+        measure.read_table(tmp_path / "absent.dat")
+    path = channel_files(tmp_path)
+    path.write_text(path.read_text().replace("e-03", "e-0x", 1))
+    with pytest.raises(measure.BadData):
+        measure.channel_figures(tmp_path, 1.8)
+    write(tmp_path / "channel.dat", ["time", "v(outp,outn)"], [[0, 0], [1e-6, 0], [2e-6, 0]])
+    with pytest.raises(measure.BadData):
+        measure.channel_figures(tmp_path, 1.8)
+
+
+def test_main_fails_without_its_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "channel"]) == 1
+    assert measure.main(["measure.py", "nothing"]) == 2
+
+
+# trim drift
+
+import drift  # noqa: E402
+
+
+def test_drift_residual_known_answer():
+    # gain 31.6, 0.5 mV input-referred: output 15.8 mV at zero input
+    low, high = 15.8e-3 - 31.6e-3, 15.8e-3 + 31.6e-3
+    assert drift.residual_uv(low, high) == pytest.approx(500, rel=1e-6)
+    assert drift.residual_uv(-high, -low) == pytest.approx(-500, rel=1e-6)
+    with pytest.raises(drift.BadRun):
+        drift.residual_uv(high, low)
+
+
+def test_drift_figures_from_a_log():
+    log = "trim_code = 63\nsweep 27 -3.16e-02 3.16e-02\nsweep -40 -3.0e-02 3.4e-02\nsweep 85 -3.4e-02 3.0e-02\n"
+    values = drift.figures(log)
+    assert values["trim_code"] == 63
+    assert values["residual_trim_uv"] == pytest.approx(0, abs=1e-9)
+    assert values["residual_cold_uv"] == pytest.approx(2e-3 / 32 * 1e6, rel=1e-6)
+    assert values["residual_hot_uv"] == pytest.approx(-2e-3 / 32 * 1e6, rel=1e-6)
+
+
+def test_drift_garbled_or_short_logs_fail():
+    with pytest.raises(drift.BadRun):
+        drift.figures("sweep 27 -1 1\nsweep -40 -1 1\nsweep 85 -1 1\n")
+    with pytest.raises(drift.BadRun):
+        drift.figures("trim_code = 3\nsweep 27 -1 1\nsweep 85 -1 1\n")
+    with pytest.raises(drift.BadRun):
+        drift.figures("trim_code = 3\nsweep 27 -1 x\nsweep -40 -1 1\nsweep 85 -1 1\n")
