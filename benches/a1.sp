@@ -21,7 +21,6 @@ xload vdd 0 vcm ib_cm sp sn a1_load
 vsp sp 0 0.5
 vsn sn 0 0.5
 
-.nodeset v(xbias.g1)={vdd-0.8} v(xbias.gn)=0.6
 .control
 dc vd -1e-3 1e-3 2e-3
 let gm = ((i(vsn) - i(vsp))[1] - (i(vsn) - i(vsp))[0])/2e-3

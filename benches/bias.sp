@@ -18,11 +18,10 @@ xr rt rb 0 sky130_fd_pr__res_high_po w=1 l=29.5
 vrt rt 0 0.1
 vrb rb 0 0
 
-.nodeset v(xbias.g1)={vdd-0.8} v(xbias.gn)=0.6
 .op
 .control
 op
-let iunit_ua = -i(vdu)*1e6
+let iunit_ua = i(vdu)*1e6
 let gm_unit_us = @m.xunit.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
 let rb_kohm = 0.1/i(vrb)/1e3
 let gm_rb = gm_unit_us*rb_kohm*1e-3

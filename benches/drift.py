@@ -18,7 +18,6 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 
 .control
-option temp=27
 alterparam cal=1
 set code = 0
 foreach bit 64 32 16 8 4 2 1
@@ -26,6 +25,7 @@ foreach bit 64 32 16 8 4 2 1
   set trial = "$&trial"
   alterparam code = $trial
   reset
+  option temp=27.0
   op
   if v(outp) - v(outn) > 0
     set code = $trial
@@ -35,13 +35,14 @@ echo "trim_code = $code"
 
 alterparam code = $code
 alterparam cal = 0
-foreach temp 27 -40 85
-  option temp=$temp
-  reset
+reset
+* every reset loads the corner's temperature again, so the trim sets 27 C after each
+foreach celsius 27.0 -40.0 85.0
+  option temp=$celsius
   dc vd -1e-3 1e-3 2e-3
   let low = v(outp)[0] - v(outn)[0]
   let high = v(outp)[1] - v(outn)[1]
-  echo "sweep $temp $&low $&high"
+  echo "sweep $celsius $&low $&high"
 end
 .endc
 .end
@@ -69,7 +70,7 @@ def sweeps(log):
             if len(fields) != 4:
                 raise BadRun(f"garbled line: {line!r}")
             try:
-                found[int(fields[1])] = (float(fields[2]), float(fields[3]))
+                found[round(float(fields[1]))] = (float(fields[2]), float(fields[3]))
             except ValueError:
                 raise BadRun(f"garbled line: {line!r}") from None
     missing = {27, -40, 85} - set(found)

@@ -68,14 +68,6 @@ def crossing(times, values, level, rising=True, after=None):
     raise BadData(f"the signal never {'rises' if rising else 'falls'} through {level:g}")
 
 
-def dc_gain(table, source, output):
-    """Slope of output against the swept source, end to end."""
-    x, y = column(table, source), column(table, output)
-    if x[-1] == x[0]:
-        raise BadData("the sweep has no span")
-    return (y[-1] - y[0]) / (x[-1] - x[0])
-
-
 def step_peak(times, values, changes, before, after):
     """Largest departure from the level held just before each change, over `after` seconds from it."""
     worst = 0.0
@@ -108,26 +100,33 @@ def edges(times, values, level, after):
 
 
 def channel_figures(folder, vdd):
-    gain = dc_gain(read_table(folder / "gain.dat"), "v(vd)", "v(outp,outn)")
+    """Figures of a channel run: calibration from en, gain changes where the selects move, and a gain test step
+    in vd at the end of the run, from which the DC gain is taken."""
+    table = read_table(folder / "channel.dat")
+    times, out, test = column(table, "time"), column(table, "vout"), column(table, "v(vd)")
+    size = test[-1] - test[0]
+    if abs(size) < 1e-6:
+        raise BadData("the run has no gain test step in v(vd)")
+    start = crossing(times, test, test[0] + size / 2, rising=size > 0)
+    gain = (mean(times, out, start + 1.5e-6, times[-1]) - mean(times, out, start - 1.5e-6, start)) / size
     if gain <= 0:
         raise BadData(f"the DC gain is {gain:g}, not positive")
-    table = read_table(folder / "channel.dat")
-    times, out = column(table, "time"), column(table, "v(outp,outn)")
     enable = crossing(times, column(table, "v(en)"), vdd / 2)
     done = crossing(times, column(table, "v(done)"), vdd / 2)
-    # the gain changes are where the switch selects move, after calibration
-    changes = sorted(edges(times, column(table, "v(sel12)"), vdd / 2, done) + edges(times, column(table, "v(sel3)"), vdd / 2, done))
-    first = changes[0] if changes else times[-1]
+    selects = [change for name in ("v(sel12)", "v(sel3)") for change in edges(times, column(table, name), vdd / 2, done)]
+    changes = sorted(change for change in selects if change < start)
     figures = {
         "gain_dc": gain,
         "cal_time_us": (done - enable) * 1e6,
-        "residual_uv": mean(times, out, first - 1.5e-6, first) / gain * 1e6,
+        "residual_uv": mean(times, out, (changes or [start])[0] - 1.5e-6, (changes or [start])[0]) / gain * 1e6,
+        "power_mw": -mean(times, column(table, "idd"), start - 2e-6, start) * vdd * 1e3,
     }
     if changes:
         if len(changes) != 4:
             raise BadData(f"{len(changes)} gain changes after calibration, where the bench makes 4")
-        figures["step_mv"] = step_peak(times, out, changes, 1e-6, 4.5e-6) * 1e3
-        figures["power_mw"] = -mean(times, column(table, "i(vdd)"), times[-1] - 2e-6, times[-1]) * vdd * 1e3
+        ends = changes[1:] + [start]
+        figures["step_mv"] = max(step_peak(times, out, (change,), 1e-6, min(4.4e-6, end - change))
+                                 for change, end in zip(changes, ends)) * 1e3
     return figures
 
 

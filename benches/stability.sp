@@ -4,47 +4,55 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 .control
+* the input source stays quiet here
+alter @vd[acmag]=0
+
 
 * Each loop is broken by a pair of 0 V probes, one per side, with a current source on the load side.
 * The DM loops use the probes in the level, the CMFB loops the probes inside opamp_fd.
 * Middlebrook's combination of the two injections, T = (Tv*Ti - 1)/(Tv + Ti + 2), is Tian's loop gain.
-* the A1 common-mode loop is broken in the channel level, between a1_load and the summing nodes
-foreach loop opamp1 cmfb1 opamp2 cmfb2 a1_cm
+* the A1 common-mode loop is broken inside a1_load, between its sinks and its pins
+foreach index 1 2 3 4 5
     set bq = xchan.xtt
-    if $loop = opamp1
+    if $index = 1
+      set loop = opamp1
       set k = 1
       set mode = 1
       set vprobe = vpr1
       set iprobe = ipr1
       set driver = p1
     end
-    if $loop = cmfb1
+    if $index = 2
+      set loop = cmfb1
       set k = 1
       set mode = 0
       set vprobe = xop1.vprobe
       set iprobe = ipr1
       set driver = xop1.drv
     end
-    if $loop = opamp2
+    if $index = 3
+      set loop = opamp2
       set k = 2
       set mode = 1
       set vprobe = vpr2
       set iprobe = ipr2
       set driver = p2
     end
-    if $loop = cmfb2
+    if $index = 4
+      set loop = cmfb2
       set k = 2
       set mode = 0
       set vprobe = xop2.vprobe
       set iprobe = ipr2
       set driver = xop2.drv
     end
-    if $loop = a1_cm
+    if $index = 5
+      set loop = a1_cm
       set bq = xchan
       set mode = 0
-      set vprobe = vprcm
+      set vprobe = xload.vprobe
       set iprobe = iprcm
-      set driver = l
+      set driver = xload.drv
     end
     if $mode = 1
       set phase = 180

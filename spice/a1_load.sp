@@ -14,6 +14,11 @@ xmda a a vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.
 xmdb b b vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * sinks: three times the diode, 128 uA a side, Vdsat near 0.2 V below the 0.5 V drains
-xmsp outp b vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=2 ad=6.96 as=13.9 pd=0.6 ps=49.2
-xmsn outn b vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=2 ad=6.96 as=13.9 pd=0.6 ps=49.2
+xmsp drvp b vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=2 ad=6.96 as=13.9 pd=0.6 ps=49.2
+xmsn drvn b vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=2 ad=6.96 as=13.9 pd=0.6 ps=49.2
+
+* The loop senses at the pins, so its probe sits between the sinks and the pins.
+* It is 0 V and 0 AC unless the stability bench alters its acmag.
+vprobep outp drvp 0
+vproben outn drvn 0
 .ends a1_load

@@ -17,7 +17,8 @@ xm4 gn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps
 
 * start-up: x low while no current flows, so xm7 pushes current into the nMOS diode
 xm5 x g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9 $ unit copy senses the core current
-xm6 x en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down, well under 1 uA
+* weak pull-down, a few uA; w=0.42 l=20 gives NaN in the ss model at -40 C
+xm6 x en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm7 gn x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down

@@ -10,12 +10,10 @@ xcp pp pn sky130_fd_pr__cap_mim_m3_1 w=95.6 l=95.6
 xbias vdd vss en vbp ib_op1 ib_op2 ib_cm ib_dac lofcal_bias
 xa1 vdd vss vbp pp pn vcm ser12 shu12 ser3 shu3 sp sn a1_core
 xdrive vdd vss sel12_b sel3_b ser12 shu12 ser3 shu3 a1_switch_drive
-* probes of the A1 common-mode loop, 0 V and 0 A unless the stability bench alters their acmag
-vprcmp sp lp 0
-vprcmn sn ln 0
+* injection of the A1 common-mode loop, 0 A unless the stability bench alters its acmag
 iprcmp 0 sp 0
 iprcmn 0 sn 0
-xload vdd vss vcm ib_cm lp ln a1_load
+xload vdd vss vcm ib_cm sp sn a1_load
 xdac vdd vss ib_dac d0_b d1_b d2_b d3_b d4_b d5_b d6_b cal_b sn sp trim_dac
 xtt vdd vss ib_op1 ib_op2 vcm sp sn outp outn tow_thomas
 xcmp vdd vss cmp_clk_b outp outn cmp_q comparator
@@ -49,8 +47,6 @@ cw_pp pp vss 10f
 cw_pn pn vss 10f
 cw_sp sp vss 10f
 cw_sn sn vss 10f
-cw_lp lp vss 10f
-cw_ln ln vss 10f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 cw_ser12 ser12 vss 10f

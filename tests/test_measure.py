@@ -47,13 +47,6 @@ def test_crossing_rising_and_falling():
 
 # gain and steps
 
-def test_dc_gain_sign_and_size():
-    table = {"v(vd)": [-1e-3, 1e-3], "v(outp,outn)": [-31.6e-3, 31.6e-3]}
-    assert measure.dc_gain(table, "v(vd)", "v(outp,outn)") == pytest.approx(31.6)
-    table["v(outp,outn)"].reverse()
-    assert measure.dc_gain(table, "v(vd)", "v(outp,outn)") == pytest.approx(-31.6)
-
-
 def test_step_peak_takes_the_worst_change_in_either_order():
     times = ramp(0, 10e-6, 1001)
     def signal(first, second):
@@ -85,30 +78,40 @@ def test_settling_time_fails_a_bias_that_never_starts():
 
 # whole benches from files
 
-def channel_files(folder, gain=31.6, offset=0.2e-3, sign=1, changes=(21.5e-6, 26.5e-6, 31.5e-6, 36.5e-6), glitch=0.0):
-    write(folder / "gain.dat", ["v-sweep", "v(vd)", "v(outp,outn)"],
-          [[-1e-3, -1e-3, sign * -gain * 1e-3], [1e-3, 1e-3, sign * gain * 1e-3]])
-    selects = {21.5e-6: (0, 1), 26.5e-6: (0, 0), 31.5e-6: (0, 1), 36.5e-6: (1, 1)}
+CHANGES = (23.5e-6, 28.5e-6, 33.5e-6, 38.5e-6)
+
+
+def channel_files(folder, gain=31.6, offset=0.2e-3, changes=CHANGES, glitch=0.0, test_step=1e-3):
+    """A channel run: en at 2 us, done at 19 us, the selects of 30-18-6-18-30 dB, a gain test step at 43 us."""
+    selects = dict(zip(CHANGES, ((0, 1), (0, 0), (0, 1), (1, 1))))
     rows = []
-    for t in ramp(0, 42e-6, 4201):
-        en = 1.8 if t > 1e-6 else 0.0
-        done = 1.8 if t > 18e-6 else 0.0
+    for t in ramp(0, 45.5e-6, 4551):
         sel12, sel3 = 1, 1
         for change in changes:
             if t > change:
                 sel12, sel3 = selects[change]
-        out = gain * offset + (glitch if any(change < t < change + 0.2e-6 for change in changes[1:2]) else 0.0)
-        rows.append([t, out, en, done, 1.8 * sel12, 1.8 * sel3, -1.8e-3])
-    return write(folder / "channel.dat", ["time", "v(outp,outn)", "v(en)", "v(done)", "v(sel12)", "v(sel3)", "i(vdd)"], rows)
+        vd = test_step if t > 43e-6 else 0.0
+        out = gain * (offset + vd) + (glitch if changes[1] < t < changes[1] + 0.2e-6 else 0.0)
+        rows.append([t, out, vd, 1.8 * (t > 2e-6), 1.8 * (t > 19e-6), 1.8 * sel12, 1.8 * sel3, -1.8e-3])
+    names = ["time", "vout", "v(vd)", "v(en)", "v(done)", "v(sel12)", "v(sel3)", "idd"]
+    return write(folder / "channel.dat", names, rows)
 
 
 def test_channel_figures(tmp_path):
     channel_files(tmp_path)
     figures = measure.channel_figures(tmp_path, 1.8)
-    assert figures["residual_uv"] == pytest.approx(200, rel=1e-3)
+    assert figures["gain_dc"] == pytest.approx(31.6, rel=1e-6)
+    assert figures["residual_uv"] == pytest.approx(200, rel=1e-6)
     assert figures["cal_time_us"] == pytest.approx(17, abs=0.02)
-    assert figures["power_mw"] == pytest.approx(3.24, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(3.24, rel=1e-6)
     assert figures["step_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_channel_residual_keeps_its_sign_and_scale(tmp_path):
+    channel_files(tmp_path, gain=15.8, offset=-0.4e-3)
+    figures = measure.channel_figures(tmp_path, 1.8)
+    assert figures["gain_dc"] == pytest.approx(15.8, rel=1e-6)
+    assert figures["residual_uv"] == pytest.approx(-400, rel=1e-6)
 
 
 def test_channel_step_finds_a_glitch_of_either_sign(tmp_path):
@@ -119,13 +122,23 @@ def test_channel_step_finds_a_glitch_of_either_sign(tmp_path):
 
 
 def test_channel_needs_every_gain_change(tmp_path):
-    channel_files(tmp_path, changes=(21.5e-6, 26.5e-6, 31.5e-6))
+    channel_files(tmp_path, changes=CHANGES[:3])
     with pytest.raises(measure.BadData):
         measure.channel_figures(tmp_path, 1.8)
 
 
-def test_channel_rejects_a_negative_gain(tmp_path):
-    channel_files(tmp_path, sign=-1)
+def test_channel_without_gain_changes_gives_no_step(tmp_path):
+    channel_files(tmp_path, changes=(50e-6, 51e-6))
+    figures = measure.channel_figures(tmp_path, 1.8)
+    assert "step_mv" not in figures
+    assert figures["residual_uv"] == pytest.approx(200, rel=1e-6)
+
+
+def test_channel_needs_its_gain_test(tmp_path):
+    channel_files(tmp_path, test_step=0.0)
+    with pytest.raises(measure.BadData):
+        measure.channel_figures(tmp_path, 1.8)
+    channel_files(tmp_path, gain=-31.6)
     with pytest.raises(measure.BadData):
         measure.channel_figures(tmp_path, 1.8)
 
@@ -137,7 +150,7 @@ def test_missing_and_garbled_files_fail(tmp_path):
     path.write_text(path.read_text().replace("e-03", "e-0x", 1))
     with pytest.raises(measure.BadData):
         measure.channel_figures(tmp_path, 1.8)
-    write(tmp_path / "channel.dat", ["time", "v(outp,outn)"], [[0, 0], [1e-6, 0], [2e-6, 0]])
+    write(tmp_path / "channel.dat", ["time", "vout"], [[0, 0], [1e-6, 0], [2e-6, 0]])
     with pytest.raises(measure.BadData):
         measure.channel_figures(tmp_path, 1.8)
 
