@@ -23,7 +23,7 @@ check-corner:
 
 # whole channel with its logic: calibration, then the gain steps
 sim: check-corner cosim $(VENV)/stamp
-	signoff sim $(CONFIG) channel --corner $(CORNER)
+	signoff sim $(CONFIG) channel --corner $(CORNER) --samples 0
 	$(PYTHON) doc/plot_channel.py build/signoff/lofcal_baseband.sim.channel/spec/channel/$(CORNER) build/channel_$(CORNER).png
 	@echo "waveform plot: build/channel_$(CORNER).png"
 

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, by
+readers who saw only the requirements and the plan and who worked concrete
+cases through it. Their findings are kept here with the fix that went into the
+design and the test or run that covers each one. A second reading of the plan
+added two cases (S1 and S2 below). Rows, benches and runs are named as in
+``signoff/lofcal_baseband.toml``; a check that does not exist yet says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - pfet_01v8 has a threshold near 1.03 V at tt and 1.15 V at ss_cold, so
+       at 0.5 V gate the A1 tails, op-amp, CMFB and comparator inputs have no
+       headroom at 1.62 V, and a start-up path through a plain pMOS and a
+       plain nMOS threshold never conducts.
+     - serious
+     - pfet_01v8_lvt for every pMOS gated near vcm and for the bias unit,
+       lvt nMOS in the bias core, tails with Vdsat near 0.1 V.
+     - Every row at ss_cold, first the ``ac``, ``startup`` and ``channel``
+       benches there.
+   * - R2
+     - Reading q at the falling edge and strobing half a cycle later leaves
+       0.5 us, while the Q = 1 biquad at ss_cold still rings by about 8 %.
+     - serious
+     - Decision and next trial at the falling edge, then 1.5 us of settling
+       before the strobes of bits 5 to 3 and 0.5 us before bits 2 to 0.
+     - ``cancel_offset`` at -10 and +10 mV at every corner and ``cal_time``.
+       The logic testbench's offset sweep through the model is not built yet
+       and is listed in ``signoff/pending``.
+   * - R3
+     - With R_FB and R2 both straight the biquad latches; crossing R2 instead
+       flips the output sign and the search runs to an end code.
+     - serious
+     - R_FB crossed, R2 straight, the DAC's outp side on the summing node
+       whose C1 comes from o1p, A1's inp-side drain on the other.
+     - Own row ``dc_sign`` (+1 mV in gives +31.8 mV out at tt), and the
+       ``channel`` and ``channel_offset`` rows.
+   * - R4
+     - A K = 4 beta multiplier near gm/Id = 15 gives gm*R_B well above the
+       square-law 1.0, so an R_B sized by the square law makes every Gm high.
+     - serious
+     - R_B, both R_D and the DAC unit sized from the simulated unit gm
+       (gm*R_B = 1.50 at tt, R_B = 10 kOhm).
+     - ``gain_step_1``, ``gain_step_2`` and their mismatch rows,
+       ``cancel_offset_tt``, and own row ``bias_gm_rb``, which prints
+       gm*R_B from the bias operating point at each corner.
+   * - R5
+     - In a shared n-well the degenerated pairs lose Gm to the body effect and
+       step 1 grows by close to 1 dB.
+     - serious
+     - Each degenerated device has its body on its own source in the
+       schematic (its own well when drawn).
+     - ``gain_step`` rows on the schematic. The same rows on the extracted A1
+       core wait for its layout, which is listed in ``signoff/pending``.
+   * - R6
+     - A half-LSB unit on the outp side makes the residual span (0.5, 1.5]
+       LSB.
+     - moderate
+     - The unit sinks from the I_p node while cal is high.
+     - ``offset_residual`` and ``cancel_offset`` rows. A logic-bench case
+       with a known answer is not built yet.
+   * - R7
+     - Zero-input trims land at code 64, where 64 units replace 63; a unit
+       mismatch of 3 to 4 % makes that step 1 +- 0.4 LSB.
+     - moderate
+     - Unit sources of 16 um2 each, weights by counted instances.
+     - Own row ``dac_mid_step`` (20 mismatch samples) and
+       ``offset_residual_mc``.
+   * - R8
+     - An 8 um2 lvt comparator input gives about 7 mV of offset.
+     - moderate
+     - Input devices of 30 um2 each.
+     - ``offset_residual_mc``.
+   * - R9
+     - I_DAC/Gm moves with temperature and process, so the range is narrow at
+       ss_cold and the LSB wide at ff_hot.
+     - moderate
+     - ff_hot budgeted with a wider LSB; the unit is sized for the range at
+       ss_cold (see S1).
+     - ``offset_residual`` and ``cancel_offset`` at ff_hot, own row
+       ``cancel_offset_ss_full``.
+   * - R10
+     - gm*R_B within +-10 % gives steps of 11.6 to 12.4 dB.
+     - moderate
+     - gm*R_B held within +-5 %.
+     - Own row ``bias_gm_rb`` and the ``gain_step`` rows.
+   * - R11
+     - a1_core had no vss, while its switches and resistor bodies tie to the
+       substrate.
+     - moderate
+     - A vss port; switch bodies and resistor bodies on vss.
+     - LVS of the drawn A1 core, which is not built yet.
+   * - R12
+     - With en as the only reset, a power-up with en high starts the flops
+       anywhere.
+     - moderate
+     - en resets asynchronously and is released through two flops; en is low
+       while the chip powers up.
+     - ``logic_reset``, not built yet. The ``cosim`` bench starts every run
+       from reset.
+   * - R13
+     - An unsynchronized gain change from 01 to 10 can pass through 00, so
+       18 dB goes to 30 dB for a cycle.
+     - moderate
+     - Two-flop synchronizer; a value is taken only when two samples agree.
+     - Own row ``cosim_gain_select`` (both bits change at a clock edge) and
+       ``output_step``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A DAC sized for +-25 mV at tt spans only about +-18 mV at ss_cold, so
+       a -20 mV input there ends at an end code with done asserted, and no row
+       runs a near-full-range offset at ss_cold.
+     - serious
+     - The unit is a 23rd of the bias reference (0.44 uA at tt), which gives
+       about +-34 mV at tt and +-27 mV at ss_cold from the simulated Gm.
+     - Own row ``cancel_offset_ss_full`` (-24 mV at ss_cold).
+   * - S2
+     - A bias that never starts settles at once on its own leakage, so a
+       start-up time measured against the final value passes.
+     - serious
+     - The start-up figure returns the whole phase when the final core current
+       is below a third of the designed 10 uA.
+     - ``startup_power_on``, ``startup_enable`` and own rows
+       ``startup_floor_power_on`` and ``startup_floor_enable``; the
+       measurement's own test feeds it a bias that never starts.
