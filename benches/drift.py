@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure import BadData, report
+
 ROOT = Path(__file__).resolve().parents[1]
 SPAN = 2e-3  # the dc sweep of vd, -1 mV to +1 mV
 
@@ -49,15 +51,11 @@ end
 """
 
 
-class BadRun(Exception):
-    pass
-
-
 def residual_uv(low, high, span=SPAN):
     """Input-referred output at zero input, from the ends of a symmetric sweep of the input."""
     gain = (high - low) / span
     if gain <= 0:
-        raise BadRun(f"the DC gain is {gain:g}, not positive")
+        raise BadData(f"the DC gain is {gain:g}, not positive")
     return (low + high) / 2 / gain * 1e6
 
 
@@ -68,21 +66,21 @@ def sweeps(log):
         if line.startswith("sweep "):
             fields = line.split()
             if len(fields) != 4:
-                raise BadRun(f"garbled line: {line!r}")
+                raise BadData(f"garbled line: {line!r}")
             try:
                 found[round(float(fields[1]))] = (float(fields[2]), float(fields[3]))
             except ValueError:
-                raise BadRun(f"garbled line: {line!r}") from None
+                raise BadData(f"garbled line: {line!r}") from None
     missing = {27, -40, 85} - set(found)
     if missing:
-        raise BadRun(f"no sweep at {sorted(missing)} C")
+        raise BadData(f"no sweep at {sorted(missing)} C")
     return found
 
 
 def figures(log):
     code = re.search(r"(?m)^trim_code = (\d+)$", log)
     if not code:
-        raise BadRun("no trim code in the log")
+        raise BadData("no trim code in the log")
     found = sweeps(log)
     return {
         "trim_code": int(code[1]),
@@ -92,23 +90,16 @@ def figures(log):
     }
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        deck = folder / "drift.sp"
-        deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
-        (folder / "drift.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"(?mi)^(error|.*simulation\(s\) aborted)", done.stdout):
-            raise BadRun(f"ngspice failed; see {folder / 'drift.log'}")
-        values = figures(done.stdout)
-    except (BadRun, KeyError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def run():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = folder / "drift.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "drift.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^(error|.*simulation\(s\) aborted)", done.stdout):
+        raise BadData(f"ngspice failed; see {folder / 'drift.log'}")
+    return figures(done.stdout)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(run, (OSError,)))

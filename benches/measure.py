@@ -143,22 +143,25 @@ def startup_figures(folder, floor):
     }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in ("channel", "startup"):
-        print("usage: measure.py channel|startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
-        return 2
+def report(compute, errors=()):
+    """Print the figures as 'name = number', or the reason there are none and a failing exit code."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        if argv[1] == "channel":
-            figures = channel_figures(folder, float(os.environ["SIGNOFF_VDD"]))
-        else:
-            figures = startup_figures(folder, 10e-6 / 3)
-    except (BadData, KeyError, ValueError) as error:
+        figures = compute()
+    except (BadData, KeyError, ValueError, *errors) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("channel", "startup"):
+        print("usage: measure.py channel|startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    if argv[1] == "channel":
+        return report(lambda: channel_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])))
+    return report(lambda: startup_figures(Path(os.environ["SIGNOFF_DIR"]), 10e-6 / 3))
 
 
 if __name__ == "__main__":

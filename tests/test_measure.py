@@ -171,7 +171,7 @@ def test_drift_residual_known_answer():
     low, high = 15.8e-3 - 31.6e-3, 15.8e-3 + 31.6e-3
     assert drift.residual_uv(low, high) == pytest.approx(500, rel=1e-6)
     assert drift.residual_uv(-high, -low) == pytest.approx(-500, rel=1e-6)
-    with pytest.raises(drift.BadRun):
+    with pytest.raises(measure.BadData):
         drift.residual_uv(high, low)
 
 
@@ -185,9 +185,9 @@ def test_drift_figures_from_a_log():
 
 
 def test_drift_garbled_or_short_logs_fail():
-    with pytest.raises(drift.BadRun):
+    with pytest.raises(measure.BadData):
         drift.figures("sweep 27 -1 1\nsweep -40 -1 1\nsweep 85 -1 1\n")
-    with pytest.raises(drift.BadRun):
+    with pytest.raises(measure.BadData):
         drift.figures("trim_code = 3\nsweep 27 -1 1\nsweep 85 -1 1\n")
-    with pytest.raises(drift.BadRun):
+    with pytest.raises(measure.BadData):
         drift.figures("trim_code = 3\nsweep 27 -1 x\nsweep -40 -1 1\nsweep 85 -1 1\n")
