@@ -65,6 +65,13 @@ Flicker noise against CMFB margin
    L = 2 um with a larger CMFB degeneration resistor gives 3.1 to 3.3 uVrms and
    66 degrees or more.
 
+CMFB loops that a probe in the level cannot break
+   The op-amp's CMFB senses at its output pins, so a probe between an output
+   pin and the passives leaves the CMFB loop closed inside the op-amp. Each
+   op-amp therefore has a zero-volt probe between its output drains and its
+   pins, at 0 V and 0 AC in normal use; the stability bench raises its AC
+   magnitude. The differential loops use the probes in the tow_thomas level.
+
 Stability bench driven by its input
    The first channel-level stability run showed op-amp 2's loop at -0.6 dB at
    DC. The bench frame gives the input source an AC magnitude of 1, which the
@@ -109,6 +116,15 @@ vlnggen output name
    no name and exits 0 even on failure, and it takes a top-module option as
    its own. The make rule runs it without that option, checks for the file and
    renames it.
+
+Open points
+-----------
+
+The channel benches start with en low, every block powered down, and their
+operating point at t = 0 converges only through ngspice's transient fallback,
+which signoff notes for the ``channel`` bench. The run goes on from there
+through the bias start-up at en, which the ``startup`` bench also covers, but
+the powered-down nodes have no defined level yet.
 
 Figures away from the expected
 ------------------------------
