@@ -126,6 +126,11 @@ which signoff notes for the ``channel`` bench. The run goes on from there
 through the bias start-up at en, which the ``startup`` bench also covers, but
 the powered-down nodes have no defined level yet.
 
+Verilator acts only on an edge of en, so with en low from t = 0 the logic's
+outputs read 0 rather than their reset values until the first clock edge,
+0.5 us later. The bias is off then, so nothing in the channel moves, but the
+Icarus reset test still has to pin down the outputs from time 0.
+
 Figures away from the expected
 ------------------------------
 
