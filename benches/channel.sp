@@ -5,14 +5,4 @@ whole channel with its logic: calibration, then gain 30, 18, 6, 18, 30 dB
 * gain 0, 1, 2, 1, 0 from 20 us; 1 to 2 moves both bits at once
 vgain1 gain1 0 pwl(0 0 25u 0 25.002u {vdd} 30u {vdd} 30.002u 0)
 vgain0 gain0 0 pwl(0 0 20u 0 20.002u {vdd} 25u {vdd} 25.002u 0 30u 0 30.002u {vdd} 35u {vdd} 35.002u 0)
-
-.control
-save outp outn en done sel12 sel3 vd vdd#branch
-tran 5n 45.5u
-let vout = v(outp) - v(outn)
-let idd = i(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata channel.dat vout v(vd) v(en) v(done) v(sel12) v(sel3) idd
-.endc
 .end

@@ -21,3 +21,15 @@ rsn in inn 200
 xchan vdd 0 en inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q lofcal_channel
 clp outp 0 1p
 cln outn 0 1p
+
+* the run ends 2.5 us after the gain test step
+.csparam tstop = {ttest+2.5u}
+.control
+save outp outn en done sel12 sel3 vd vdd#branch
+tran 5n $&tstop
+let vout = v(outp) - v(outn)
+let idd = i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat vout v(vd) v(en) v(done) v(sel12) v(sel3) idd
+.endc

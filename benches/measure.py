@@ -115,10 +115,12 @@ def channel_figures(folder, vdd):
     done = crossing(times, column(table, "v(done)"), vdd / 2)
     selects = [change for name in ("v(sel12)", "v(sel3)") for change in edges(times, column(table, name), vdd / 2, done)]
     changes = sorted(change for change in selects if change < start)
+    # the residual is read just before the first gain change, or before the test step where there is none
+    first = (changes or [start])[0]
     figures = {
         "gain_dc": gain,
         "cal_time_us": (done - enable) * 1e6,
-        "residual_uv": mean(times, out, (changes or [start])[0] - 1.5e-6, (changes or [start])[0]) / gain * 1e6,
+        "residual_uv": mean(times, out, first - 1.5e-6, first) / gain * 1e6,
         "power_mw": -mean(times, column(table, "idd"), start - 2e-6, start) * vdd * 1e3,
     }
     if changes:

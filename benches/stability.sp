@@ -7,7 +7,6 @@ ven en 0 {vdd}
 * the input source stays quiet here
 alter @vd[acmag]=0
 
-
 * Each loop is broken by a pair of 0 V probes, one per side, with a current source on the load side.
 * The DM loops use the probes in the level, the CMFB loops the probes inside opamp_fd.
 * Middlebrook's combination of the two injections, T = (Tv*Ti - 1)/(Tv + Ti + 2), is Tian's loop gain.
@@ -16,7 +15,6 @@ foreach index 1 2 3 4 5
     set bq = xchan.xtt
     if $index = 1
       set loop = opamp1
-      set k = 1
       set mode = 1
       set vprobe = vpr1
       set iprobe = ipr1
@@ -24,7 +22,6 @@ foreach index 1 2 3 4 5
     end
     if $index = 2
       set loop = cmfb1
-      set k = 1
       set mode = 0
       set vprobe = xop1.vprobe
       set iprobe = ipr1
@@ -32,7 +29,6 @@ foreach index 1 2 3 4 5
     end
     if $index = 3
       set loop = opamp2
-      set k = 2
       set mode = 1
       set vprobe = vpr2
       set iprobe = ipr2
@@ -40,7 +36,6 @@ foreach index 1 2 3 4 5
     end
     if $index = 4
       set loop = cmfb2
-      set k = 2
       set mode = 0
       set vprobe = xop2.vprobe
       set iprobe = ipr2
