@@ -1,16 +1,18 @@
 # lofcal_baseband: build, simulate and sign off
 
 CONFIG  := signoff/lofcal_baseband.toml
+CONFIGS := $(CONFIG) signoff/a1_core.toml
 CORNERS := tt ss_cold ff_hot
 CORNER  ?= tt
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 
 include mk/cosim.mk
+include mk/layout.mk
 
-.PHONY: all sim test unit signoff pending check-corner clean
+.PHONY: all sim test unit signoff pending check-corner crossings clean
 
-all: cosim
+all: cosim layout
 
 $(VENV)/stamp: requirements.txt
 	python3 -m venv $(VENV)
@@ -22,7 +24,7 @@ check-corner:
 	  *) echo "error: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
 # whole channel with its logic: calibration, then the gain steps
-sim: check-corner cosim $(VENV)/stamp
+sim: check-corner cosim layout $(VENV)/stamp
 	signoff sim $(CONFIG) channel --corner $(CORNER) --samples 0
 	$(PYTHON) doc/plot_channel.py build/signoff/lofcal_baseband.sim.channel/spec/channel/$(CORNER) build/channel_$(CORNER).png
 	@echo "waveform plot: build/channel_$(CORNER).png"
@@ -30,8 +32,13 @@ sim: check-corner cosim $(VENV)/stamp
 unit: $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	signoff run $(CONFIG)
+# every configuration runs, and any verdict other than PASS or OPEN fails the target
+signoff: cosim layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# each block's shortest bench at the crossed corners, outside CI
+crossings: cosim layout
+	benches/crossings.sh
 
 pending:
 	@echo "signoff/pending:"

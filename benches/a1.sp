@@ -1,4 +1,7 @@
 A1 transconductance at the three gain settings
+* The core's own bias and load, also where the core is judged alone
+.include ../spice/lofcal_bias.sp
+.include ../spice/a1_load.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcm vcm 0 0.5
@@ -27,6 +30,7 @@ let gm = ((i(vsn) - i(vsp))[1] - (i(vsn) - i(vsp))[0])/2e-3
 let gm_max_us = gm*1e6
 let isink_ua = -i(vsp)[0]*1e6
 print gm_max_us isink_ua
+set max_plot = $curplot
 
 alterparam s12=0
 reset
@@ -34,6 +38,7 @@ dc vd -1e-3 1e-3 2e-3
 let gm = ((i(vsn) - i(vsp))[1] - (i(vsn) - i(vsp))[0])/2e-3
 let gm_mid_us = gm*1e6
 print gm_mid_us
+set mid_plot = $curplot
 
 alterparam s3=0
 reset
@@ -41,5 +46,9 @@ dc vd -1e-3 1e-3 2e-3
 let gm = ((i(vsn) - i(vsp))[1] - (i(vsn) - i(vsp))[0])/2e-3
 let gm_min_us = gm*1e6
 print gm_min_us
+
+let step1_db = 20*log10({$max_plot}.gm_max_us/{$mid_plot}.gm_mid_us)
+let step2_db = 20*log10({$mid_plot}.gm_mid_us/gm_min_us)
+print step1_db step2_db
 .endc
 .end

@@ -10,11 +10,19 @@ xl3 ib_cm ib_cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=1
 xl4 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * A1 unit replica: tail copy from vbp, gate and drain at vcm
-xtail su vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xtail su vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
 xunit du g su su sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 vg g 0 0.5
 vdu du 0 0.5
-xr rt rb 0 sky130_fd_pr__res_high_po w=1 l=29.5
+* R_B replica, eight unit segments as in the bias
+xr0 rt r1 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr1 r1 r2 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr2 r2 r3 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr3 r3 r4 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr4 r4 r5 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr5 r5 r6 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr6 r6 r7 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr7 r7 rb 0 sky130_fd_pr__res_high_po_1p41 l=3.6
 vrt rt 0 0.1
 vrb rb 0 0
 

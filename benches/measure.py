@@ -99,9 +99,10 @@ def edges(times, values, level, after):
     return found
 
 
-def channel_figures(folder, vdd):
+def channel_figures(folder, vdd, expected_changes=4):
     """Figures of a channel run: calibration from en, gain changes where the selects move, and a gain test step
-    in vd at the end of the run, from which the DC gain is taken."""
+    in vd at the end of the run, from which the DC gain is taken. A run with gain changes must show exactly
+    the number that its bench makes."""
     table = read_table(folder / "channel.dat")
     times, out, test = column(table, "time"), column(table, "vout"), column(table, "v(vd)")
     size = test[-1] - test[0]
@@ -124,8 +125,8 @@ def channel_figures(folder, vdd):
         "power_mw": -mean(times, column(table, "idd"), start - 2e-6, start) * vdd * 1e3,
     }
     if changes:
-        if len(changes) != 4:
-            raise BadData(f"{len(changes)} gain changes after calibration, where the bench makes 4")
+        if len(changes) != expected_changes:
+            raise BadData(f"{len(changes)} gain changes after calibration, where the bench makes {expected_changes}")
         ends = changes[1:] + [start]
         figures["step_mv"] = max(step_peak(times, out, (change,), 1e-6, min(4.4e-6, end - change))
                                  for change, end in zip(changes, ends)) * 1e3
@@ -158,11 +159,17 @@ def report(compute, errors=()):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("channel", "startup"):
-        print("usage: measure.py channel|startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
+    usage = "usage: measure.py channel [gain changes, default 4] | startup  (reads $SIGNOFF_DIR)"
+    if len(argv) < 2 or argv[1] not in ("channel", "startup") or len(argv) > (3 if argv[1] == "channel" else 2):
+        print(usage, file=sys.stderr)
         return 2
     if argv[1] == "channel":
-        return report(lambda: channel_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])))
+        if len(argv) == 3 and not (argv[2].isdigit() and int(argv[2]) > 0):
+            print(usage, file=sys.stderr)
+            return 2
+        changes = int(argv[2]) if len(argv) == 3 else 4
+        return report(lambda: channel_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                                              changes))
     return report(lambda: startup_figures(Path(os.environ["SIGNOFF_DIR"]), 10e-6 / 3))
 
 

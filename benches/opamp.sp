@@ -18,18 +18,18 @@ vin inn fbn dc 0 ac 0.5 180
 * C1 and R_Q into a summing node that carries A1 (100k, 5p), R_FB and the wiring
 xc1p outp sump sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
 xc1n outn sumn sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
-xrqp outp sump 0 sky130_fd_pr__res_high_po w=1 l=59.7
-xrqn outn sumn 0 sky130_fd_pr__res_high_po w=1 l=59.7
-xrfp sump vcm 0 sky130_fd_pr__res_high_po w=1 l=59.7
-xrfn sumn vcm 0 sky130_fd_pr__res_high_po w=1 l=59.7
+xrqp outp sump 0 sky130_fd_pr__res_high_po_1p41 l=84.65
+xrqn outn sumn 0 sky130_fd_pr__res_high_po_1p41 l=84.65
+xrfp sump vcm 0 sky130_fd_pr__res_high_po_1p41 l=84.65
+xrfn sumn vcm 0 sky130_fd_pr__res_high_po_1p41 l=84.65
 ra1p sump vcm 100k
 ra1n sumn vcm 100k
 ca1p sump 0 5.01p
 ca1n sumn 0 5.01p
 
 * R2 into the second op-amp's virtual ground
-xr2p outp vcm 0 sky130_fd_pr__res_high_po w=1 l=59.7
-xr2n outn vcm 0 sky130_fd_pr__res_high_po w=1 l=59.7
+xr2p outp vcm 0 sky130_fd_pr__res_high_po_1p41 l=84.65
+xr2n outn vcm 0 sky130_fd_pr__res_high_po_1p41 l=84.65
 
 * wire loads
 cwip inp 0 10f

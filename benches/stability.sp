@@ -3,9 +3,26 @@ loop stability in place, Tian's double injection at zero-volt probes
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
+* R_FB and C1 replicas, for the biquad's own time constant at this corner
+xrref rref 0 0 sky130_fd_pr__res_high_po_1p41 l=84.77
+vrref rref 0 dc 0.1
+xcref cref 0 sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
+vcref cref 0 dc 0 ac 1
+
 .control
 * the input source stays quiet here
 alter @vd[acmag]=0
+
+* f_rc = 1/(2 pi R_FB C1), the biquad's f0 at this corner were the op-amps ideal
+op
+let rfb_kohm = 0.1/abs(i(vrref))/1e3
+set rfb_kohm = "$&rfb_kohm"
+ac lin 1 1e6 1e6
+let c1_pf = abs(i(vcref))/(2*pi*1e6)*1e12
+let frc_mhz = 1e3/(2*pi*$rfb_kohm*c1_pf)
+set frc_mhz = "$&frc_mhz"
+print frc_mhz
+alter vcref acmag=0
 
 * Each loop is broken by a pair of 0 V probes, one per side, with a current source on the load side.
 * The DM loops use the probes in the level, the CMFB loops the probes inside opamp_fd.
@@ -97,7 +114,8 @@ foreach index 1 2 3 4 5
     meas ac ph_ugf find loop_ph when loop_db=0 fall=1
     let pm_{$loop}_deg = 180 + ph_ugf
     let ugf_{$loop}_mhz = ugf / 1e6
-    print pm_{$loop}_deg ugf_{$loop}_mhz
+    let ugf_{$loop}_frc = ugf_{$loop}_mhz / $frc_mhz
+    print pm_{$loop}_deg ugf_{$loop}_mhz ugf_{$loop}_frc
 end
 .endc
 .end

@@ -4,7 +4,8 @@
 // on a rising edge and deciding each bit on the falling edge that follows.
 // The first three decisions are followed by an extra cycle of settling
 // because the biquad rings after a large code step. When the search ends,
-// cal drops, done rises and sel12/sel3 follow a filtered copy of gain.
+// cal drops at once, while done and the release of sel12/sel3 to a filtered
+// copy of gain wait two more cycles for the rounding unit's step to settle.
 
 module lofcal_ctrl (
     input  logic       clk,
@@ -79,9 +80,25 @@ module lofcal_ctrl (
       end
     end
 
+  // Release
+  // Dropping cal removes the rounding unit, about 9 mV at the output. The
+  // gain is held at 30 dB until the second rising edge after that, 1.5 us
+  // later, so the first gain change never lands on that step.
+  logic [1:0] settle;
+  logic       released;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      settle   <= 2'd0;
+      released <= 1'b0;
+    end else if (finished && !released) begin
+      settle <= settle + 2'd1;
+      if (settle == 2'd1) released <= 1'b1;
+    end
+
   assign d    = code;
   assign cal  = ~finished;
-  assign done = finished;
+  assign done = released;
 
   // Gain select
   // Two synchronized samples must agree before a value is taken, so a
@@ -101,8 +118,8 @@ module lofcal_ctrl (
       gain_sync <= gain_meta;
       gain_last <= gain_sync;
 
-      // 30 dB until the search is over, then 30, 18, 6 and 6 dB
-      if (!finished) begin
+      // 30 dB until the release, then 30, 18, 6 and 6 dB
+      if (!released) begin
         sel12_q <= 1'b1;
         sel3_q  <= 1'b1;
       end else if (gain_sync == gain_last) begin

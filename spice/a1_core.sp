@@ -18,9 +18,25 @@ xm12n4 outn g12n s12 s12 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11
 xm12n5 outn g12n s12 s12 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 xm12n6 outn g12n s12 s12 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 xm12n7 outn g12n s12 s12 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xt12 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=4 nf=16 ad=77.9 as=82.5 pd=20 ps=50 $ 16 tail units, 160 uA
+* 16 tail units of 10 uA, copies of the bias tail reference
+xt12_0 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_1 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_2 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_3 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_4 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_5 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_6 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_7 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_8 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_9 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_10 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_11 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_12 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_13 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_14 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt12_15 s12 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
 
-* pair 3: four units a side, each in its own well on its own source
+* pair 3: four units a side, each side in own-well islands on its own source
 xm3p0 outp g3p s3p s3p sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 xm3p1 outp g3p s3p s3p sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 xm3p2 outp g3p s3p s3p sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
@@ -29,30 +45,61 @@ xm3n0 outn g3n s3n s3n sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6
 xm3n1 outn g3n s3n s3n sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 xm3n2 outn g3n s3n s3n sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 xm3n3 outn g3n s3n s3n sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xt3p s3p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=4 ad=27.8 as=37.1 pd=8 ps=74 $ 4 tail units, 40 uA
-xt3n s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=4 ad=27.8 as=37.1 pd=8 ps=74
-* R_D3 = 1/(2 gm) = 3.33 kOhm from the simulated unit gm of 150 uS, so Gm3 = 4 gm/2
-xrd3 s3p s3n vss sky130_fd_pr__res_high_po w=1 l=9.07
+xt3p_0 s3p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt3p_1 s3p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt3p_2 s3p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt3p_3 s3p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt3n_0 s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt3n_1 s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt3n_2 s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt3n_3 s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+* R_D3 = R_B/3, three unit segments: gm*R_D3 = 0.5, so Gm3 = 4 gm/2
+xrd3_0 s3p rd3_1 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd3_1 rd3_1 rd3_2 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd3_2 rd3_2 s3n vss sky130_fd_pr__res_high_po_1p41 l=3.6
 
-* pair 1: three units a side, own wells
-xm1p0 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xm1p1 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xm1p2 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xm1n0 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xm1n1 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xm1n2 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xt1p s1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=3 ad=18.6 as=27.8 pd=4 ps=60 $ 3 tail units, 30 uA
-xt1n s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=3 ad=18.6 as=27.8 pd=4 ps=60
-* R_D1 = 2.33/gm = 15.5 kOhm, so Gm1 = 3 gm/4.5 = Gm12/12
-xrd1 s1p s1n vss sky130_fd_pr__res_high_po w=1 l=46.7
+* pair 1: three units a side, drawn as six half units so each side can be common-centroid
+xm1p0 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1p1 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1p2 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1p3 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1p4 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1p5 outp inp s1p s1p sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1n0 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1n1 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1n2 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1n3 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1n4 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm1n5 outn inn s1n s1n sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt1p_0 s1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt1p_1 s1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt1p_2 s1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt1n_0 s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt1n_1 s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xt1n_2 s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+* R_D1 = 14 R_B/9, fourteen unit segments: gm*R_D1 = 2.33, so Gm1 = 3 gm/4.5 = Gm12/12
+xrd1_0 s1p rd1_1 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_1 rd1_1 rd1_2 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_2 rd1_2 rd1_3 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_3 rd1_3 rd1_4 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_4 rd1_4 rd1_5 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_5 rd1_5 rd1_6 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_6 rd1_6 rd1_7 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_7 rd1_7 rd1_8 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_8 rd1_8 rd1_9 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_9 rd1_9 rd1_10 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_10 rd1_10 rd1_11 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_11 rd1_11 rd1_12 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_12 rd1_12 rd1_13 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrd1_13 rd1_13 s1n vss sky130_fd_pr__res_high_po_1p41 l=3.6
 
 * input switches: lvt nMOS near 100 Ohm, a few fC of charge into 21 pF at the pole
-xs12p inp ser12 g12p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xs12n inn ser12 g12n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xh12p vcm shu12 g12p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xh12n vcm shu12 g12n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xs3p inp ser3 g3p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xs3n inn ser3 g3n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xh3p vcm shu3 g3p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xh3n vcm shu3 g3n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xs12p inp ser12 g12p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.29 ps=10.9
+xs12n inn ser12 g12n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.29 ps=10.9
+xh12p vcm shu12 g12p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.29 ps=10.9
+xh12n vcm shu12 g12n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.29 ps=10.9
+xs3p inp ser3 g3p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.29 ps=10.9
+xs3n inn ser3 g3n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.29 ps=10.9
+xh3p vcm shu3 g3p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.29 ps=10.9
+xh3n vcm shu3 g3n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.29 ps=10.9
 .ends a1_core

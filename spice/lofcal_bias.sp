@@ -5,14 +5,27 @@
 * unit pMOS is A1's input unit: gm/Id near 15 at 10 uA, well on its own source
 xm1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 * four separate units, so K is set by count and each draws its own mismatch
-xm2a gn g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xm2b gn g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xm2c gn g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-xm2d gn g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-* R_B = 10 kOhm: unit gm of 150 uS at tt (simulated gm*R_B = 1.50, not the square-law 1.0)
-xrb vdd s2 vss sky130_fd_pr__res_high_po w=1 l=29.5
+xm2a d2 g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+xm2b d2 g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+xm2c d2 g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+xm2d d2 g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+* Cascode on the K side, gated from a copy in series with the diode. Without it the units'
+* drain-source voltage followed vdd and gm*R_B moved by 8 % from 1.62 to 1.98 V; with it both
+* sides see Vsg of the unit, less I*R_B on the K side, at every supply and corner.
+xm2e gn vcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+xm1e vcas vcas g1 g1 sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
+* R_B = 8.9 kOhm: unit gm near 150 uS at tt (simulated gm*R_B = 1.33, not the square-law 1.0).
+* Eight segments of the unit that A1's degeneration is built from, so R_D3 and R_D1 are counts of it.
+xrb0 vdd rb1 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrb3 rb3 rb4 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrb4 rb4 rb5 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrb5 rb5 rb6 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrb6 rb6 rb7 vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xrb7 rb7 s2 vss sky130_fd_pr__res_high_po_1p41 l=3.6
 * lvt nMOS mirror: the stack of both lvt thresholds fits 1.62 V at -40 C
-xm3 g1 gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm3 vcas gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xm4 gn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * start-up: x low while no current flows, so xm7 pushes current into the nMOS diode
@@ -35,9 +48,9 @@ xm15 ib_cm gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.
 * tail reference: A1's tails copy this long device, so their current follows the core
 * despite their larger drain-source voltage
 xm17 vbp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xm18 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ Vdsat about 0.1 V
+xm18 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5 $ Vdsat about 0.1 V, finger as A1's tail unit
 xm19 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 10 uA source for the trim DAC, from the tail reference so the DAC tracks gm
-xm16 ib_dac vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xm16 ib_dac vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
 .ends lofcal_bias

@@ -24,8 +24,8 @@ xm6p drvp x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 
 xm6n drvn x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * Miller compensation
-xrzp x1 zp vss sky130_fd_pr__res_high_po w=1 l=2.2 $ about 1 kOhm, zero into the left half-plane
-xrzn x2 zn vss sky130_fd_pr__res_high_po w=1 l=2.2
+xrzp x1 zp vss sky130_fd_pr__res_high_po_1p41 l=3.54 $ about 1 kOhm, zero into the left half-plane
+xrzn x2 zn vss sky130_fd_pr__res_high_po_1p41 l=3.54
 xccp zp drvp sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0 $ 1.2 pF
 xccn zn drvn sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0
 
@@ -43,8 +43,8 @@ xma1 vcmfb outp sa1 sa1 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=1
 xma2 vref vcm sa2 sa2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb1 vcmfb outn sb1 sb1 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb2 vref vcm sb2 sb2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrca sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=100.0 $ about 33 kOhm
-xrcb sb1 sb2 vss sky130_fd_pr__res_high_po w=1 l=100.0
+xrca sa1 sa2 vss sky130_fd_pr__res_high_po_1p41 l=141.5 $ about 33 kOhm
+xrcb sb1 sb2 vss sky130_fd_pr__res_high_po_1p41 l=141.5
 xmcf vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xmcr vref vref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches the drain of the sensing side
 .ends opamp_fd

@@ -127,6 +127,17 @@ def test_channel_needs_every_gain_change(tmp_path):
         measure.channel_figures(tmp_path, 1.8)
 
 
+def test_channel_takes_the_changes_its_bench_makes(tmp_path):
+    # 18 dB from enable, back to 30 dB: two changes, the larger glitch after the second
+    channel_files(tmp_path, changes=CHANGES[:2], glitch=-5e-3)
+    assert measure.channel_figures(tmp_path, 1.8, expected_changes=2)["step_mv"] == pytest.approx(5, rel=1e-6)
+    with pytest.raises(measure.BadData):
+        measure.channel_figures(tmp_path, 1.8)
+    channel_files(tmp_path)
+    with pytest.raises(measure.BadData):
+        measure.channel_figures(tmp_path, 1.8, expected_changes=2)
+
+
 def test_channel_without_gain_changes_gives_no_step(tmp_path):
     channel_files(tmp_path, changes=(50e-6, 51e-6))
     figures = measure.channel_figures(tmp_path, 1.8)
@@ -159,6 +170,9 @@ def test_main_fails_without_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["measure.py", "channel"]) == 1
     assert measure.main(["measure.py", "nothing"]) == 2
+    assert measure.main(["measure.py", "channel", "two"]) == 2
+    assert measure.main(["measure.py", "channel", "0"]) == 2
+    assert measure.main(["measure.py", "startup", "2"]) == 2
 
 
 # trim drift
