@@ -37,6 +37,26 @@ A1 common-mode loop invisible to the stability bench
    between the sink drains and the pins where the sense pair looks. The loop
    then shows 88 degrees at 16 MHz at tt.
 
+gm*R_B following the supply
+   At the crossed corner ff_cold_1v98_rchigh (fast, -40 C, 1.98 V, resistors
+   and capacitors high) gm*R_B read 1.69 and gain_step_1 12.54 dB, over the
+   12.5 dB limit; at ss_hot_1v62_rclow it read 1.39. At tt alone gm*R_B went
+   from 1.45 at 1.62 V to 1.58 at 1.98 V, and so did the core current. The
+   four K-side units had their drains on the nMOS diode, so their
+   drain-source voltage followed vdd while the diode-connected unit's did
+   not, and channel-length modulation at L = 1 um moved the effective K. A
+   cascode now sits under the K side, gated from a copy of itself in series
+   with the diode, so both sides see Vsg of the unit (less I*R_B on the K
+   side) at every supply. gm*R_B fell to 1.30 at tt, because the old 1.50
+   owed part of itself to that modulation, so R_B is now eight unit segments
+   rather than nine, which puts the counts 8:3:14 at gm*R_B = 1.33. Over the
+   locked corners gm*R_B is 1.27 to 1.30 and over the crossings 1.25 to 1.38
+   (``bias`` bench, schematic). The remaining supply term, about 4 % from
+   1.62 to 1.98 V, was not traced to one device. At ff_cold_1v98_rchigh the
+   1.38 lies 6 % above typical, outside the plan's 5 % budget, while the gain
+   steps it budgets stay within 12 +- 0.25 dB there (see the crossings
+   below).
+
 Op-amp and biquad
 -----------------
 
@@ -79,6 +99,17 @@ Stability bench driven by its input
    injections. The stability bench now sets it to zero before the first
    injection.
 
+Crossover window moved by the corners
+   The first crossover rows held each op-amp's crossover in place between 45
+   and 125 MHz. At the crossing ss_cold_1v98_rclow op-amp 2 crossed at
+   134 MHz, because the op-amp's gm follows the constant-gm bias (1/R) and
+   its Miller capacitor the MIM corner, so the crossover moves with 1/(RC)
+   just as the biquad's f0 does. The stability bench now measures R_FB and C1
+   replicas and prints the crossover over f_rc = 1/(2 pi R_FB C1). That ratio
+   is 36 to 58 over the locked corners and the crossings, and 73 to 91 with
+   both Miller capacitors halved, so a window of 25 to 66 holds the design
+   and fails the slip at every corner (``stability`` bench, schematic).
+
 Comparator and DAC
 ------------------
 
@@ -103,8 +134,65 @@ Comparator kickback
    outputs. It arrives after q is latched and settles long before the next
    strobe.
 
+Resistors
+---------
+
+Widths the kit cannot draw
+   Every p+ poly resistor was 1 um wide, which the kit's generator does not
+   draw and Magic does not extract. All of them are now
+   sky130_fd_pr__res_high_po_1p41, re-lengthened to the same resistance at
+   tt (R_FB, R2 and R_Q l = 84.77 um, R_P 6.59 um). The degeneration and R_B
+   are counts of one segment, l = 3.6 um (1.107 kOhm at tt, of which about
+   0.28 kOhm is the two end contacts), so their ratios hold whatever the
+   contact resistance does.
+
+The noise bench's resistor figure
+   The check that poly resistors make noise printed about 113,000 because it
+   took the square root of onoise_spectrum, which ngspice already gives in
+   V/rtHz. The bench now prints the figure in nV/rtHz (12.87 at tt for
+   10 kOhm) and its ratio to a plain resistor of the measured value at the
+   same temperature, held between 0.9 and 1.1 by own row ``noise_rpoly``. A
+   noiseless stand-in for the resistor gives a ratio of 0.
+
+Layout of the A1 core
+---------------------
+
+Latch-up spacing in the long rows
+   The tail rows (165 um) and the pair 12 rows (110 um) had well taps only at
+   their ends, and Magic's full rules gave 317 LU.3 errors (p diffusion more
+   than 15 um from a well tap). A well-tap strip in local interconnect now
+   runs along each channel between rows, tied to the end tap columns, and
+   the gate stubs cross it in metal1.
+
+Generators that ignore the box
+   The kit's device generators draw at the origin whatever the box is, so
+   each device kind is drawn once in a cell of its own and placed as
+   instances. Setting ``units microns`` broke the generators' contact
+   drawing (an mcon below 0.17 um), so the script stays in internal units
+   and gives every coordinate in um explicitly.
+
+Switch gate contacts
+   At L = 0.15 um the generator puts gate contacts on alternate sides, and
+   forcing them on both sides let the poly pads overlap the diffusion and
+   make stray transistors. Both contacts are on top, joined by a poly and
+   local-interconnect bridge.
+
+Centres of pair 12 and the islands
+   Pair 12's centre first sat 0.8 um from the centre of the pair 3 and 1
+   islands, because the channels above the rows differ in height. The row
+   spacing above row a now matches the one below row b, so every group
+   shares one centre.
+
 Logic
 -----
+
+Gain change on the rounding unit's release
+   Dropping cal removes the rounding unit, one unit through R_FB or about
+   9 mV at the output, and the selects could follow gain half a clock later.
+   done and the release of the selects now wait for the second rising edge
+   after cal falls (1.5 us), and calibration ends 17.3 us after enable
+   (``cosim`` bench). The ``channel_gain18`` bench requests 18 dB from
+   enable, so its first gain change comes as early as the logic allows.
 
 Gain selects late
    The first RTL registered the gain value and then the selects, so sel12 and
@@ -131,15 +219,139 @@ outputs read 0 rather than their reset values until the first clock edge,
 0.5 us later. The bias is off then, so nothing in the channel moves, but the
 Icarus reset test still has to pin down the outputs from time 0.
 
+Crossed corners
+---------------
+
+``make crossings`` runs each block's shortest bench once at the four
+crossings that the specification's ranges allow (``benches/crossings.sh``
+with ``benches/crossings.toml``, A1 core extracted, everything else
+schematic). The run below is from the design as committed here, after the
+bias core was cascoded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_1v62_rclow
+     - ff_cold_1v98_rchigh
+     - ff_hot_1v62_rclow
+     - ss_cold_1v98_rclow
+   * - gm*R_B (bias)
+     - 1.247
+     - 1.377 (over 1.365)
+     - 1.259
+     - 1.311
+   * - Gain steps, dB (ac)
+     - 11.83, 11.91
+     - 12.23, 12.11
+     - 11.91, 11.96
+     - 12.01, 12.01
+   * - Core's Gm steps, dB (a1)
+     - 11.83, 11.91
+     - 12.23, 12.11
+     - 11.91, 11.96
+     - 12.01, 12.00
+   * - Attenuation at 5 MHz, dB (ac)
+     - 18.6
+     - 30.5
+     - 19.1
+     - 17.0
+   * - Channel -3 dB, MHz (ac)
+     - 2.54
+     - 1.59
+     - 2.49
+     - 2.68
+   * - Phase margin op-amp 1 / 2, deg (stability)
+     - 93.7 / 87.8
+     - 106.8 / 103.0
+     - 94.9 / 88.9
+     - 98.5 / 92.6
+   * - Crossover over f_rc, op-amp 1 / 2 (stability)
+     - 34.1 / 41.3
+     - 49.0 / 58.2
+     - 33.9 / 40.7
+     - 40.4 / 48.6
+   * - CMFB and A1 CM margins, deg (stability)
+     - 60.1, 61.9, 86.1
+     - 72.6, 75.2, 88.8
+     - 64.6, 66.8, 90.8
+     - 62.9, 64.3, 84.5
+   * - Op-amp GBW, MHz (opamp)
+     - 76
+     - 197
+     - 74
+     - 175
+   * - Start-up after ramp / enable, us (startup)
+     - 0.98 / 0.17
+     - 0.84 / 0.11
+     - 0.94 / 0.14
+     - 0.87 / 0.11
+   * - Comparator wrong decisions (comparator)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - DAC step at codes 63 to 64, units (dac)
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+   * - Switch dead time, ns (switch_drive)
+     - 5.3
+     - 2.1
+     - 4.0
+     - 2.7
+   * - Biquad f0 MHz, Q (biquad)
+     - 2.32, 1.15
+     - 1.49, 1.06
+     - 2.27, 1.15
+     - 2.53, 1.08
+
+Before the cascode, the same run gave gm*R_B of 1.39 to 1.69 and
+gain_step_1 of 12.54 dB at ff_cold_1v98_rchigh, a miss of the 12.5 dB limit
+(see "gm*R_B following the supply" above). The crossover rows then held the
+absolute crossover and missed at ss_cold_1v98_rclow (see "Crossover window
+moved by the corners"). Both were mended at the cause. The only row still
+missed is gm*R_B at ff_cold_1v98_rchigh, 1.377 against at most 1.365, which
+stays in ``signoff/pending`` with its attempts.
+
+The attenuation at ss_cold_1v98_rclow is 17.0 dB, above the 15 dB limit but
+below the 18 dB that the plan expected everywhere. Cold poly resistors read
+lower, and with resistors and capacitors both at their low corner the RC
+product is the smallest of any case, so the -3 dB point moves to 2.68 MHz.
+Nothing in the channel tunes the filter, so the attenuation follows the RC
+spread.
+
+``signoff/lofcal_crossings.toml`` keeps ff_cold_1v98_rchigh and
+ss_cold_1v98_rclow as rows (gm*R_B, both gain steps, attenuation, the
+op-amp margins and crossovers), and CI runs it.
+
 Figures away from the expected
 ------------------------------
 
-Input-referred noise at tt is 20.2 uVrms (``noise`` bench), slightly above the
-17 uVrms of the plan's budget and well inside the 30 uVrms limit. The total
+With the extracted core the output step at the gain changes is 0.36 to
+0.52 mV over the corners and 0.42 to 0.46 mV in the mismatch run, where the
+schematic gave under 0.001 mV at zero input (``channel`` bench). It is still
+a twentieth of the 10 mV limit, and it has not been broken down between the
+switches' charge and the drawn wiring.
+
+The mismatch spread of the first gain step widened from 11.98 to 12.21 dB on
+the schematic to 11.69 to 12.15 dB with the extracted core, where every
+finger and every resistor segment draws its own mismatch
+(``gain_step_1_mc``). The lowest sample keeps 0.19 dB to the limit.
+
+Magic extracts every finger of the core as a device of its own, 468
+transistors where the schematic has 91, so one channel run at tt takes
+3 min 14 s against about 1 min 10 s on the schematic, and the whole
+``signoff run`` of ``signoff/lofcal_baseband.toml`` took 21 min on 8 cores.
+
+Input-referred noise at tt is 20.4 uVrms (``noise`` bench, extracted core),
+slightly above the 17 uVrms of the plan's budget and well inside the 30 uVrms
+limit. The total
 has not been broken down by device yet, so which share exceeds its budget is
 still open.
 
 The biquad's Q is 1.09 rather than 1.0 and its f0 about 4 % low, because
 op-amp 1's loop gain at f0 is finite (its loop crosses near 85 MHz with A1's
 capacitance on the summing nodes). The channel's -3 dB point is 1.98 MHz and
-its attenuation at 5 MHz 24.9 dB at tt (``ac`` bench).
+its attenuation at 5 MHz 25.0 dB at tt (``ac`` bench, extracted core).

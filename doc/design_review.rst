@@ -53,7 +53,8 @@ First review
        square-law 1.0, so an R_B sized by the square law makes every Gm high.
      - serious
      - R_B, both R_D and the DAC unit sized from the simulated unit gm
-       (gm*R_B = 1.50 at tt, R_B = 10 kOhm).
+       (gm*R_B = 1.30 at tt with the cascoded core, R_B = 8.9 kOhm in eight
+       unit segments, ``bias`` bench, schematic).
      - ``gain_step_1``, ``gain_step_2`` and their mismatch rows,
        ``cancel_offset_tt``, and own row ``bias_gm_rb``, which prints
        gm*R_B from the bias operating point at each corner.
@@ -63,8 +64,10 @@ First review
      - serious
      - Each degenerated device has its body on its own source in the
        schematic (its own well when drawn).
-     - ``gain_step`` rows on the schematic. The same rows on the extracted A1
-       core wait for its layout, which is listed in ``signoff/pending``.
+     - ``gain_step`` rows, which every channel bench now runs on the
+       extracted A1 core, whose degenerated devices sit in own-well islands
+       tied to their sources; the core's own rows in
+       ``signoff/a1_core.toml``.
    * - R6
      - A half-LSB unit on the outp side makes the residual span (0.5, 1.5]
        LSB.
@@ -95,14 +98,16 @@ First review
    * - R10
      - gm*R_B within +-10 % gives steps of 11.6 to 12.4 dB.
      - moderate
-     - gm*R_B held within +-5 %.
+     - gm*R_B held within +-5 %. The bias core is cascoded so that gm*R_B
+       no longer follows the supply.
      - Own row ``bias_gm_rb`` and the ``gain_step`` rows.
    * - R11
      - a1_core had no vss, while its switches and resistor bodies tie to the
        substrate.
      - moderate
      - A vss port; switch bodies and resistor bodies on vss.
-     - LVS of the drawn A1 core, which is not built yet.
+     - LVS of the drawn A1 core in ``signoff/a1_core.toml`` (one substrate
+       net, vss, with the switch and resistor bodies on it).
    * - R12
      - With en as the only reset, a power-up with en high starts the flops
        anywhere.
@@ -150,3 +155,76 @@ Second review
      - ``startup_power_on``, ``startup_enable`` and own rows
        ``startup_floor_power_on`` and ``startup_floor_enable``; the
        measurement's own test feeds it a bias that never starts.
+
+Review of the first build
+-------------------------
+
+The first build met every built row on the schematic. This reading took its
+netlists and the plan's new parts (drawn core, model, logic testbench and
+faults), each finding with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Every res_high_po was 1 um wide, a width the kit's generator cannot
+       draw and Magic cannot extract, so R_D3 and R_D1 could not be drawn and
+       LVS against the schematic would fail.
+     - serious
+     - Every resistor is sky130_fd_pr__res_high_po_1p41. R_B, R_D3 and R_D1
+       are 8, 3 and 14 segments of one unit (l = 3.6 um), so their ratios are
+       counts.
+     - LVS of the drawn core in ``signoff/a1_core.toml``, own row
+       ``bias_gm_rb`` and the ``gain_step`` rows at every corner, and the
+       core's own rows ``core_gain_step_1`` and ``core_gain_step_2`` on the
+       extracted netlist.
+   * - R15
+     - The selects could follow gain[1:0] half a clock after the rounding
+       unit was released (about 9 mV at the output), so a step measured just
+       after that release reads it as a gain-change step.
+     - moderate
+     - done and the selects wait for the second rising edge after cal falls
+       (1.5 us), so calibration ends about 17.3 us after enable.
+     - Own row ``output_step_gain18`` (``channel_gain18`` bench, 18 dB
+       requested from enable, at every corner) and ``cal_time``.
+   * - R16
+     - A bench of the core alone on a fixed bias current loses the gain
+       tracking, because gm*R_D then moves with gm/Id over the corners.
+     - serious
+     - The core's bench (``a1``) biases it from lofcal_bias and loads it with
+       a1_load, in both configurations.
+     - Own rows ``core_gain_step_1`` and ``core_gain_step_2`` in
+       ``signoff/a1_core.toml`` at every corner. The model bench is not built
+       yet and is listed in ``signoff/pending``.
+   * - R17
+     - A halved Miller capacitor doubles each op-amp's crossover, and the
+       loops in place keep 65 degrees or more, so the 45 degree rows cannot
+       see it.
+     - moderate
+     - Each op-amp's crossover in place, divided by f_rc = 1/(2 pi R_FB C1)
+       of the same corner, is held between 25 (the biquad's Q) and 66 (the
+       second pole and the noise bandwidth).
+     - Own rows ``opamp1_crossover`` and ``opamp2_crossover`` and the planted
+       fault ``fault_miller_half``, which fails ``opamp1_crossover`` at every
+       corner.
+   * - R18
+     - A degeneration fault planted in the schematic alone moves nothing once
+       the channel simulates the extracted core, and one planted in the
+       layout alone is the layout fault again.
+     - moderate
+     - One patch halves R_D3 in both views.
+     - The planted fault ``fault_degeneration_half``, which comes with the
+       model and is listed in ``signoff/pending``.
+   * - R19
+     - An offset sweep through the model on typed-in parameters goes stale
+       after any change to the circuits.
+     - moderate
+     - The sweep runs inside the model bench, after the block simulations
+       that give its parameters at that corner.
+     - The model bench, not built yet and listed in ``signoff/pending``.

@@ -30,49 +30,99 @@ are plain ngspice decks (`benches/`).
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from the run
-`signoff run signoff/lofcal_baseband.toml` on this commit's design. The bench
-is named in each row; "corners" means tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low), and
-"mismatch" 20 fixed-seed samples at tt.
+The figures below come from `signoff run signoff/lofcal_baseband.toml` on this
+commit's design. Every bench that contains the A1 core (`channel`,
+`channel_offset`, `channel_gain18`, `ac`, `noise`, `stability`, `startup`,
+`drift`) simulates its extracted layout with the other blocks as schematics;
+that is "extracted core" in the Source column. The block benches (`bias`,
+`opamp`, `dac`, `comparator`, `switch_drive`, `cosim`) run schematics alone.
+"Corners" means tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (1.98 V, 85 C, low), and "mismatch" 20
+fixed-seed samples at tt.
 
-| Figure | Limit | tt | Worst over corners | Mismatch (20 samples) | Bench |
-|---|---|---|---|---|---|
-| Residual offset after trim, zero input | within +-1000 uV | 273 uV | -324 uV (ff_hot) | -249 to 262 uV | channel |
-| Residual with -20 mV applied | within +-1000 uV | 31 uV | | | channel_offset |
-| Residual with -10 / +10 mV applied | within +-1000 uV | 117 / -117 uV | 140 uV (ss_cold, +10 mV) | | channel_offset |
-| Residual with -24 mV applied, ss_cold | within +-1000 uV | | 118 uV | | channel_offset |
-| Output step at the gain changes | at most 10 mV | 0.0002 mV | 0.0004 mV | at most 0.14 mV | channel |
-| Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.12 dB | 11.92 to 12.20 dB | 11.91 to 12.34 dB | ac |
-| Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.07 dB | 11.95 to 12.11 dB | 11.96 to 12.15 dB | ac |
-| Max gain, DC | | 30.06 dB | | | ac |
-| Attenuation at 5 MHz | at least 15 dB | 24.9 dB | 19.1 dB (ff_hot) | | ac |
-| Input-referred noise, 10 kHz to 1.92 MHz | at most 30 uVrms | 20.2 uVrms | 20.2 uVrms | | noise |
-| Calibration time from enable | at most 20 us | 15.8 us | 15.8 us | | channel |
-| Power after calibration | at most 7 mW | 3.33 mW | | | channel |
-| Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 103 / 96 deg | 98 / 91 deg | | stability |
-| Phase margin, op-amp 1 / op-amp 2 CMFB | at least 45 deg | 66 / 68 deg | 65 / 67 deg | | stability |
-| Phase margin, A1 common-mode loop | at least 45 deg | 88 deg | 87 deg | | stability |
-| Bias start-up after the supply ramp | at most 5 us | 0.90 us | 1.00 us | | startup |
-| Bias start-up after enable | at most 5 us | 0.11 us | 0.13 us | | startup |
-| Residual at -40 C after a 27 C trim (stretch) | within +-1000 uV | | | -223 to 382 uV | drift |
-| Residual at 85 C after a 27 C trim (stretch) | within +-1000 uV | | | -303 to 265 uV | drift |
+| Figure | Limit | tt | Over the corners | Mismatch (20 samples) | Bench | Source |
+|---|---|---|---|---|---|---|
+| Residual offset after trim, zero input | within +-1000 uV | 271 uV | -317 to 271 uV | -333 to 307 uV | channel | extracted core |
+| Residual with -20 mV applied | within +-1000 uV | -167 uV | | | channel_offset | extracted core |
+| Residual with -10 / +10 mV applied | within +-1000 uV | | -162 to 162 uV | | channel_offset | extracted core |
+| Residual with -24 mV applied, ss_cold | within +-1000 uV | | -221 uV | | channel_offset | extracted core |
+| Output step at the gain changes | at most 10 mV | 0.44 mV | 0.36 to 0.52 mV | 0.42 to 0.46 mV | channel | extracted core |
+| Output step, 18 dB requested from enable | at most 10 mV | 0.064 mV | 0.064 to 0.070 mV | | channel_gain18 | extracted core |
+| Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.69 to 12.15 dB | ac | extracted core |
+| Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.86 to 12.05 dB | ac | extracted core |
+| DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.2 to 31.0 | | ac | extracted core |
+| Attenuation at 5 MHz | at least 15 dB | 25.0 dB | 19.1 to 30.2 dB | | ac | extracted core |
+| Input-referred noise, 10 kHz to 1.92 MHz | at most 30 uVrms | 20.4 uVrms | 20.0 to 20.4 uVrms | | noise | extracted core |
+| Calibration time from enable | at most 20 us | 17.3 us | 17.3 us | | channel | extracted core |
+| Power after calibration | at most 7 mW | 3.21 mW | | | channel | extracted core |
+| Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 100 / 95 deg | 96 / 90 deg worst | | stability | extracted core |
+| Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 40.9 / 48.8 | 35.7 to 51.0 | | stability | extracted core |
+| Phase margin, op-amp 1 / op-amp 2 CMFB | at least 45 deg | 67 / 69 deg | 66 / 68 deg worst | | stability | extracted core |
+| Phase margin, A1 common-mode loop | at least 45 deg | 88 deg | 87 deg worst | | stability | extracted core |
+| Bias start-up after the supply ramp | at most 5 us | 0.91 us | 1.02 us worst | | startup | extracted core |
+| Bias start-up after enable | at most 5 us | 0.11 us | 0.12 us worst | | startup | extracted core |
+| gm*R_B of the A1 unit | 1.235 to 1.365 | 1.30 | 1.27 to 1.30 | | bias | schematic |
+| Residual at -40 C after a 27 C trim (stretch) | within +-1000 uV | | | -339 to 495 uV | drift | extracted core |
+| Residual at 85 C after a 27 C trim (stretch) | within +-1000 uV | | | -342 to 300 uV | drift | extracted core |
 
 The zero-input residual sits near half an LSB by construction. The DAC's
 differential current is an odd number of units, so with no offset the search
 ends one unit, half an LSB, from zero (0.27 mV input-referred at tt).
 
+The same run holds both planted faults of this configuration: halving both
+Miller capacitors (`tests/faults/fault_miller_half.patch`) fails
+`opamp1_crossover`, and wiring one unit of pair 12 to the other side
+(`tests/faults/fault_centroid_break.patch`) fails `gain_step_1`.
+
 Not built yet, and listed in `signoff/pending`: the real-number model and its
 agreement with the transistors, the logic testbench and reset test, the
-logic's flow, the drawn A1 core with its analog configuration, the datasheet
-and the four planted faults.
+logic's flow, the datasheet, and the degeneration and SAR faults.
 
 The waveform below is the channel bench at tt: calibration from enable at
-2.2 us to done near 18 us, then the gain changes and a 1 mV gain test step at
-43 us. It was made by `doc/plot_channel.py` from that run, the same plot that
-`make sim` writes to `build/`.
+2.2 us to done near 19.5 us, then the gain changes and a 1 mV gain test step
+at 43 us. It was made by `doc/plot_channel.py` from that run, the same plot
+that `make sim` writes to `build/`.
 
 ![channel at tt](doc/channel_tt.png)
+
+## The drawn A1 core
+
+The A1 core (pairs, degeneration, tails and input switches) is drawn by
+`layout/a1_core.tcl` from the kit's device generators, and make writes the
+GDS into `build/layout/`. It measures 169.4 x 124.4 um (0.021 mm2,
+`a1_core.area_um2` = 21150 in `signoff run signoff/a1_core.toml`), which
+passes Magic's and KLayout's DRC with no error and matches its schematic in
+LVS. From bottom to top it holds:
+
+- the R_D array, 19 segments of one unit: a dummy, R_D1 and R_D3 interleaved
+  with both centroids on the middle segment, and a dummy;
+- the eight input switches in one row, the n side the mirror image of the p
+  side;
+- pair 12 in two rows of one n-well on s12 (ABBA, rows mirrored, a dummy at
+  each end), between two rows of own-well islands for pairs 3 and 1, each
+  side split into islands placed about the same centre (pair 1 in half
+  units);
+- the 30 tail units and their dummies in one vdd well, five rows of nine,
+  each group's centroid on the array's centre.
+
+A vss ring of substrate taps surrounds the array. The core's own row runs its
+Gm at the three settings on the extracted netlist, biased by lofcal_bias and
+loaded by a1_load: both steps lie between 11.89 and 12.02 dB over the corners.
+The picture is made by `doc/plot_layout.py` (`make layout-png`).
+
+![A1 core layout](doc/a1_core_layout.png)
+
+## Crossed corners
+
+`make crossings` runs each block's shortest bench once at the crossings that
+the specification's ranges allow, outside CI. Its figures are in
+`doc/design_notes.rst`, and the two crossings that came closest are kept as
+rows in `signoff/lofcal_crossings.toml`, which CI runs. Every specification
+row that these short benches measure holds at all four crossings with the
+extracted core (the channel's transient benches were not run there): both
+gain steps lie between 11.83 and 12.23 dB and the attenuation at 5 MHz is at least 17.0 dB.
+One own row is still missed there and stands in `signoff/pending`: gm*R_B
+reads 1.377 at ff_cold_1v98_rchigh against the plan's budget of at most 1.365.
 
 ## Use
 
@@ -81,10 +131,10 @@ Two commands do everything, set-up included:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic for d_cosim, runs the whole channel at tt (calibration, then 30, 18, 6, 18, 30 dB), prints its figures and writes a waveform plot to `build/channel_tt.png`. `make sim CORNER=ss_cold` runs another corner. |
-| `make test` | builds everything from source, runs the tests of our own measurement code, then `signoff run` on `signoff/lofcal_baseband.toml`, and prints `signoff/pending`. |
+| `make test` | builds everything from source (the logic for d_cosim and the A1 core's GDS), runs the tests of our own measurement code, then `signoff run` on each configuration in `signoff/` (`lofcal_baseband`, `a1_core`, `lofcal_crossings`), and prints `signoff/pending`. |
 
 Tools needed: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus
-Verilog, the sky130A kit under `$PDK_ROOT`, Python 3 with venv (the Makefile
+Verilog, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with venv (the Makefile
 installs pytest and matplotlib into `build/venv`), and `signoff`, the
 project's sign-off command. signoff's last line is its verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
@@ -96,7 +146,8 @@ failed is on the pending list.
 |---|---|
 | `spice/` | blocks lofcal_bias, a1_core, a1_switch_drive, a1_load, trim_dac, opamp_fd, comparator; levels tow_thomas and lofcal_channel |
 | `rtl/` | lofcal_ctrl and its d_cosim wrapper |
-| `benches/` | the ngspice decks, the trim-drift command bench and the measurement code |
-| `signoff/` | the configuration, the exact copy of the locked limits, the pending list |
-| `tests/` | tests of the measurement code |
-| `doc/` | design review, design notes, plot script |
+| `layout/` | the A1 core's layout script |
+| `benches/` | the ngspice decks, the trim-drift command bench, the measurement code and the crossed-corner configuration and script |
+| `signoff/` | the configurations, the exact copy of the locked limits, the pending list |
+| `tests/` | tests of the measurement code, planted faults (`faults/`) |
+| `doc/` | design review, design notes, plot scripts and their pictures |
