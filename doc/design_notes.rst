@@ -14,8 +14,8 @@ gm*R_B spread of +-15 % over the corners
    well above the diode's, so channel-length modulation made the A1 unit's
    current, and with it gm*R_B, move from 1.29 at ss_cold to 1.76 at ff_hot.
    The bias now has a separate tail reference (L = 4 um) that the nMOS mirror
-   feeds, and A1's tails copy that device. gm*R_B is 1.43, 1.51 and 1.53 at
-   ss_cold, tt and ff_hot (``bias`` bench).
+   feeds, and A1's tails copy that device. gm*R_B was then 1.43, 1.51 and
+   1.53 at ss_cold, tt and ff_hot (``bias`` bench), before the cascode below.
 
 Start-up device left partly on
    The start-up sense device was a quarter unit, and the pull-down beside it
@@ -52,7 +52,12 @@ gm*R_B following the supply
    rather than nine, which puts the counts 8:3:14 at gm*R_B = 1.33. Over the
    locked corners gm*R_B is 1.27 to 1.30 and over the crossings 1.25 to 1.38
    (``bias`` bench, schematic). The remaining supply term, about 4 % from
-   1.62 to 1.98 V, was not traced to one device. At ff_cold_1v98_rchigh the
+   1.62 to 1.98 V at tt, comes from the nMOS mirror: the copy's drain follows
+   vdd, and the left branch's current rises 1.5 % against the right one's.
+   The kit's nfet_01v8_lvt shows the same 2 % of channel-length modulation at
+   L = 8 um as at 4 um, so a longer mirror does not help, and at 1.62 V and
+   -40 C the copy has 0.36 V left, too little for a cascode. At
+   ff_cold_1v98_rchigh the
    1.38 lies 6 % above typical, outside the plan's 5 % budget, while the gain
    steps it budgets stay within 12 +- 0.25 dB there (see the crossings
    below).
@@ -335,10 +340,12 @@ schematic gave under 0.001 mV at zero input (``channel`` bench). It is still
 a twentieth of the 10 mV limit, and it has not been broken down between the
 switches' charge and the drawn wiring.
 
-The mismatch spread of the first gain step widened from 11.98 to 12.21 dB on
-the schematic to 11.69 to 12.15 dB with the extracted core, where every
-finger and every resistor segment draws its own mismatch
-(``gain_step_1_mc``). The lowest sample keeps 0.19 dB to the limit.
+The mismatch spread of the first gain step widened from 11.98 to 12.21 dB in
+the first build (schematic) to 11.69 to 12.15 dB with the extracted core, the
+resistor segments and the cascoded bias (``gain_step_1_mc``). In the
+extraction every finger and every resistor segment draws its own mismatch,
+but the widening has not been broken down between the three changes. The
+lowest sample keeps 0.19 dB to the limit.
 
 Magic extracts every finger of the core as a device of its own, 468
 transistors where the schematic has 91, so one channel run at tt takes
@@ -347,9 +354,8 @@ transistors where the schematic has 91, so one channel run at tt takes
 
 Input-referred noise at tt is 20.4 uVrms (``noise`` bench, extracted core),
 slightly above the 17 uVrms of the plan's budget and well inside the 30 uVrms
-limit. The total
-has not been broken down by device yet, so which share exceeds its budget is
-still open.
+limit. The total has not been broken down by device yet, so which share
+exceeds its budget is still open.
 
 The biquad's Q is 1.09 rather than 1.0 and its f0 about 4 % low, because
 op-amp 1's loop gain at f0 is finite (its loop crosses near 85 MHz with A1's

@@ -45,9 +45,9 @@ First review
      - serious
      - R_FB crossed, R2 straight, the DAC's outp side on the summing node
        whose C1 comes from o1p, A1's inp-side drain on the other.
-     - Own row ``dc_sign`` (+1 mV in gives +31.8 mV out at tt in the ``ac``
-       bench, schematic), and the
-       ``channel`` and ``channel_offset`` rows.
+     - Own row ``dc_sign`` (+1 mV in gives +31.0 mV out at tt in the ``ac``
+       bench of ``signoff run``, extracted core), and the ``channel`` and
+       ``channel_offset`` rows.
    * - R4
      - A K = 4 beta multiplier near gm/Id = 15 gives gm*R_B well above the
        square-law 1.0, so an R_B sized by the square law makes every Gm high.
@@ -141,11 +141,12 @@ Second review
        a -20 mV input there ends at an end code with done asserted, and no row
        runs a near-full-range offset at ss_cold.
      - serious
-     - The unit is a 23rd of the bias reference (0.44 uA at tt), which gives
-       about +-34 mV at tt and +-27 mV at ss_cold, computed from the unit
-       current of the ``dac`` bench and the Gm of the ``a1`` bench (schematic).
-     - Own row ``cancel_offset_ss_full`` (-24 mV at ss_cold, 118 uV residual
-       in ``signoff run``, schematic).
+     - The unit is a 23rd of the bias reference (0.42 uA at tt with the
+       cascoded bias), which gives about +-34 mV at tt and +-28 mV at
+       ss_cold, computed from the tail reference current of the ``bias``
+       bench and the Gm of the ``a1`` bench (schematic).
+     - Own row ``cancel_offset_ss_full`` (-24 mV at ss_cold, -221 uV
+       residual in ``signoff run``, extracted core).
    * - S2
      - A bias that never starts settles at once on its own leakage, so a
        start-up time measured against the final value passes.
