@@ -84,16 +84,15 @@ module lofcal_ctrl (
   // Dropping cal removes the rounding unit, about 9 mV at the output. The
   // gain is held at 30 dB until the second rising edge after that, 1.5 us
   // later, so the first gain change never lands on that step.
-  logic [1:0] settle;
-  logic       released;
+  logic armed, released;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      settle   <= 2'd0;
+      armed    <= 1'b0;
       released <= 1'b0;
-    end else if (finished && !released) begin
-      settle <= settle + 2'd1;
-      if (settle == 2'd1) released <= 1'b1;
+    end else if (finished) begin
+      armed    <= 1'b1;
+      released <= armed;
     end
 
   assign d    = code;
