@@ -53,7 +53,7 @@ xt3n_0 s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96
 xt3n_1 s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
 xt3n_2 s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
 xt3n_3 s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
-* R_D3 = R_B/3, three unit segments: gm*R_D3 = 0.5, so Gm3 = 4 gm/2
+* R_D3 = 3/8 R_B, three unit segments: gm*R_D3 = 0.5, so Gm3 = 4 gm/2
 xrd3_0 s3p rd3_1 vss sky130_fd_pr__res_high_po_1p41 l=3.6
 xrd3_1 rd3_1 rd3_2 vss sky130_fd_pr__res_high_po_1p41 l=3.6
 xrd3_2 rd3_2 s3n vss sky130_fd_pr__res_high_po_1p41 l=3.6
@@ -77,7 +77,7 @@ xt1p_2 s1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96
 xt1n_0 s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
 xt1n_1 s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
 xt1n_2 s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
-* R_D1 = 14 R_B/9, fourteen unit segments: gm*R_D1 = 2.33, so Gm1 = 3 gm/4.5 = Gm12/12
+* R_D1 = 14/8 R_B, fourteen unit segments: gm*R_D1 = 2.33, so Gm1 = 3 gm/4.5 = Gm12/12
 xrd1_0 s1p rd1_1 vss sky130_fd_pr__res_high_po_1p41 l=3.6
 xrd1_1 rd1_1 rd1_2 vss sky130_fd_pr__res_high_po_1p41 l=3.6
 xrd1_2 rd1_2 rd1_3 vss sky130_fd_pr__res_high_po_1p41 l=3.6

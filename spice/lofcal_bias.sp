@@ -14,7 +14,8 @@ xm2d d2 g1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.
 * sides see Vsg of the unit, less I*R_B on the K side, at every supply and corner.
 xm2e gn vcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 xm1e vcas vcas g1 g1 sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
-* R_B = 8.9 kOhm: unit gm near 150 uS at tt (simulated gm*R_B = 1.33, not the square-law 1.0).
+* R_B = 8.9 kOhm: unit gm near 150 uS at tt. The counts assume gm*R_B = 1.33 (1.30 simulated at tt),
+* well above the square-law 1.0.
 * Eight segments of the unit that A1's degeneration is built from, so R_D3 and R_D1 are counts of it.
 xrb0 vdd rb1 vss sky130_fd_pr__res_high_po_1p41 l=3.6
 xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=3.6
