@@ -219,6 +219,11 @@ which signoff notes for the ``channel`` bench. The run goes on from there
 through the bias start-up at en, which the ``startup`` bench also covers, but
 the powered-down nodes have no defined level yet.
 
+The own-well islands of pairs 3 and 1 have no dummy devices at their ends,
+while pair 12's rows, the tails and the resistor array do. The plan asks for
+none there, and the core's gain steps hold on the extracted netlist, but the
+islands' outer units see different neighbours from their inner ones.
+
 Verilator acts only on an edge of en, so with en low from t = 0 the logic's
 outputs read 0 rather than their reset values until the first clock edge,
 0.5 us later. The bias is off then, so nothing in the channel moves, but the
@@ -351,6 +356,7 @@ Magic extracts every finger of the core as a device of its own, 468
 transistors where the schematic has 91, so one channel run at tt takes
 3 min 14 s against about 1 min 10 s on the schematic, and the whole
 ``signoff run`` of ``signoff/lofcal_baseband.toml`` took 21 min on 8 cores.
+``.ci/run`` on a clean clone, with all three configurations, took 21 min 20 s.
 
 Input-referred noise at tt is 20.4 uVrms (``noise`` bench, extracted core),
 slightly above the 17 uVrms of the plan's budget and well inside the 30 uVrms
