@@ -159,18 +159,15 @@ def report(compute, errors=()):
 
 
 def main(argv):
-    usage = "usage: measure.py channel [gain changes, default 4] | startup  (reads $SIGNOFF_DIR)"
-    if len(argv) < 2 or argv[1] not in ("channel", "startup") or len(argv) > (3 if argv[1] == "channel" else 2):
-        print(usage, file=sys.stderr)
-        return 2
-    if argv[1] == "channel":
-        if len(argv) == 3 and not (argv[2].isdigit() and int(argv[2]) > 0):
-            print(usage, file=sys.stderr)
-            return 2
-        changes = int(argv[2]) if len(argv) == 3 else 4
+    command, options = argv[1] if len(argv) > 1 else None, argv[2:]
+    if command == "startup" and not options:
+        return report(lambda: startup_figures(Path(os.environ["SIGNOFF_DIR"]), 10e-6 / 3))
+    if command == "channel" and (options == [] or len(options) == 1 and options[0].isdigit() and int(options[0]) > 0):
+        changes = int(options[0]) if options else 4
         return report(lambda: channel_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                                               changes))
-    return report(lambda: startup_figures(Path(os.environ["SIGNOFF_DIR"]), 10e-6 / 3))
+    print("usage: measure.py channel [gain changes, default 4] | startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

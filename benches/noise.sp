@@ -23,7 +23,6 @@ alter rref = rpoly_kohm*1e3
 noise v(rc) ircheck lin 2 100e3 101e3
 setplot previous
 let rpoly_nv = onoise_spectrum[0]*1e9
-print rpoly_nv
 set poly_plot = $curplot
 noise v(rr) irref lin 2 100e3 101e3
 setplot previous
