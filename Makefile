@@ -9,6 +9,8 @@ PYTHON  := $(VENV)/bin/python
 
 include mk/cosim.mk
 include mk/layout.mk
+include mk/flow.mk
+include mk/plots.mk
 
 .PHONY: all sim test unit signoff pending check-corner crossings clean
 

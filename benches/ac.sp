@@ -4,6 +4,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * DC gain with a known sign: +1 mV in must give about +32 mV out
 dc vd -1e-3 1e-3 2e-3
 let vout = v(outp) - v(outn)
@@ -13,6 +16,7 @@ print dc_gain
 ac dec 20 1e3 10e6
 let g = db(v(outp) - v(outn))
 meas ac g30 find g at=10e3
+wrdata gain_30.data g
 meas ac g30_5mhz find g at=5e6
 meas ac f3db_30 when g=g30-3 fall=1
 let atten_5mhz_db = g30 - g30_5mhz
@@ -25,6 +29,7 @@ reset
 ac dec 20 1e3 10e6
 let g = db(v(outp) - v(outn))
 meas ac g18 find g at=10e3
+wrdata gain_18.data g
 set mid_gain = $curplot
 
 alterparam s3=0
@@ -32,6 +37,7 @@ reset
 ac dec 20 1e3 10e6
 let g = db(v(outp) - v(outn))
 meas ac g6 find g at=10e3
+wrdata gain_6.data g
 
 let step1_db = {$max_gain}.g30 - {$mid_gain}.g18
 let step2_db = {$mid_gain}.g18 - g6

@@ -30,5 +30,12 @@ let rplain_nv = onoise_spectrum[0]*1e9
 let rpoly_nv = {$poly_plot}.rpoly_nv
 let rpoly_ratio = rpoly_nv/rplain_nv
 print rpoly_nv rplain_nv rpoly_ratio
+
+* density curve to 10 MHz, in a sweep of its own so that inoise_uv still ends at the band edge
+noise v(outp,outn) vd dec 20 10e3 10e6
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata inoise.data inoise_spectrum
 .endc
 .end

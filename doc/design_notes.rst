@@ -199,6 +199,26 @@ Gain change on the rounding unit's release
    (``cosim`` bench). The ``channel_gain18`` bench requests 18 dB from
    enable, so its first gain change comes as early as the logic allows.
 
+Low bits decided on a ringing output
+   The first schedule gave bits 5 to 3 two cycles and bits 2 to 0 one, so
+   their strobes came 0.5 us after the previous decision. The model bench's
+   sweep found this at ss_cold, where the biquad's f0 is 1.48 MHz and Q 1.07
+   in place, lower than the plan's 1.55 MHz. After 0.5 us the output still
+   rings by about 11 % of the last code step, close to one DAC unit after the
+   bit 3 decision, so the bit 2 decision can go the wrong way. Four of the 45
+   offsets ended one code off (residual up to 392 uV against the 220 uV of half
+   a code step), and a sweep of 401 offsets with the same parameters missed
+   56 times (worst 417 uV). The tt and ff_hot sweeps passed. Every strobe now
+   comes 1.5 us after the previous decision, and the first strobe comes three
+   cycles after release rather than five, which still leaves 4.3 us from
+   enable for the bias (0.12 us at worst in the ``startup`` bench) and the
+   filter. Calibration now ends 18.3 us after enable, and the 401-offset sweep
+   at ss_cold has no miss. The transistor channel with -1.59 and +1.59 mV
+   applied at ss_cold, the two offsets nearest the model's misses, ended at
+   -52 and +52 uV with the first schedule. Those offsets miss the narrow band
+   in which the transistor channel's own bit 2 trial lands near zero, so no
+   transistor run shows the miss itself.
+
 Gain selects late
    The first RTL registered the gain value and then the selects, so sel12 and
    sel3 followed gain by 4.5 us. The selects now load directly once two

@@ -201,8 +201,9 @@ faults), each finding with its failing case.
      - The core's bench (``a1``) biases it from lofcal_bias and loads it with
        a1_load, in both configurations.
      - Own rows ``core_gain_step_1`` and ``core_gain_step_2`` in
-       ``signoff/a1_core.toml`` at every corner. The model bench is not built
-       yet and is listed in ``signoff/pending``.
+       ``signoff/a1_core.toml`` at every corner, and ``model_gain`` with own
+       row ``model_step_1``, whose Gm simulations in the ``model`` bench use
+       the same bias and load.
    * - R17
      - A halved Miller capacitor doubles each op-amp's crossover, and the
        loops in place keep 65 degrees or more, so the 45 degree rows cannot
@@ -220,12 +221,61 @@ faults), each finding with its failing case.
        layout alone is the layout fault again.
      - moderate
      - One patch halves R_D3 in both views.
-     - The planted fault ``fault_degeneration_half``, which comes with the
-       model and is listed in ``signoff/pending``.
+     - The planted faults ``fault_degeneration_half`` (fails
+       ``gain_step_1``, 10.60 dB at tt) and ``fault_degeneration_half_model``
+       (fails own row ``model_step_1``), one patch in both views, rebuilt
+       with ``make layout`` before the run. LVS still matches under it, so
+       the row and not LVS catches it.
    * - R19
      - An offset sweep through the model on typed-in parameters goes stale
        after any change to the circuits.
      - moderate
      - The sweep runs inside the model bench, after the block simulations
        that give its parameters at that corner.
-     - The model bench, not built yet and listed in ``signoff/pending``.
+     - Own rows ``model_sweep_offsets``, ``model_sweep_failures`` and
+       ``model_sweep_residual`` at every corner, from the ``model`` bench,
+       which writes the parameters it simulated to its run folder and reads
+       nothing from an earlier run.
+
+Review of the calibration schedule
+----------------------------------
+
+The model bench's sweep at ss_cold showed that the plan's settling rule is
+too short for bits 2 to 0 (design notes, "Low bits decided on a ringing
+output"). Every strobe now comes 1.5 us after the previous decision, and the
+first three cycles after release. This change was reviewed like the plan, by a
+reader who saw only the requirements, the plan and the change, and who worked
+the start-up, settling, timing and sequence cases through with numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - At ss_cold the biquad in place has f0 = 1.48 MHz and Q = 1.07, and
+       0.5 us after a code step the output still rings by 11 % of it, about
+       0.9 DAC units after the bit 3 decision. The bit 2 decision can then go
+       the wrong way, and the search ends one code off (392 uV against the
+       220 uV of half a code step).
+     - serious
+     - Two cycles for every bit and three cycles from release to the first
+       strobe. The worst error left at a strobe is 0.11 units at ss_cold, and
+       calibration ends 18.3 us after enable, 19.0 us if en arrives just
+       after a rising edge.
+     - Own rows ``model_sweep_failures`` at every corner and ``cal_time``,
+       and the logic testbench's check ``strobe_timing``, which now asks for
+       1.5 us before every strobe.
+   * - R21
+     - With three cycles from release, the first strobe can come 4.0 us after
+       enable. The filter needs 1.3 us at ss_cold to settle from a
+       full-scale output to within one unit, so a bias start-up that used
+       the locked 5 us would leave the MSB decision several units off.
+     - moderate
+     - Start-up after enable is held to 2.5 us (0.12 us at worst today).
+     - Own row ``startup_enable_search`` at every corner.
+

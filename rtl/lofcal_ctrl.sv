@@ -1,11 +1,11 @@
 // Offset calibration and gain control for one baseband channel.
-// After en is released, we wait five cycles and then run a 7-bit
+// After en is released, we wait three cycles and then run a 7-bit
 // successive-approximation search on the trim DAC, strobing the comparator
 // on a rising edge and deciding each bit on the falling edge that follows.
-// The first three decisions are followed by an extra cycle of settling
-// because the biquad rings after a large code step. When the search ends,
-// cal drops at once, while done and the release of sel12/sel3 to a filtered
-// copy of gain wait two more cycles for the rounding unit's step to settle.
+// Every decision is followed by an extra cycle of settling because the
+// biquad rings after each code step. When the search ends, cal drops at
+// once, while done and the release of sel12/sel3 to a filtered copy of gain
+// wait two more cycles for the rounding unit's step to settle.
 
 module lofcal_ctrl (
     input  logic       clk,
@@ -33,16 +33,18 @@ module lofcal_ctrl (
     end
 
   // Strobe schedule
-  // The count runs from the first rising edge after release. Strobes at
-  // 4, 6, 8 and 10 give bits 5 to 3 an extra cycle (1.5 us after the
-  // previous decision), then 11, 12 and 13 follow at one a cycle.
+  // The count runs from the first rising edge after release. A strobe on
+  // every second count leaves 1.5 us from each decision to the next strobe.
+  // Half a cycle is not enough for the low bits: at ss_cold (f0 = 1.48 MHz,
+  // Q = 1.07) the output still rings by 11 % of a code step after 0.5 us,
+  // which is about one DAC unit after the bit 3 decision.
   logic [3:0] count;
   logic       strobe_due;
   logic       strobe_rise, strobe_fall;
 
   always_comb
     case (count)
-      4'd4, 4'd6, 4'd8, 4'd10, 4'd11, 4'd12, 4'd13: strobe_due = 1'b1;
+      4'd2, 4'd4, 4'd6, 4'd8, 4'd10, 4'd12, 4'd14: strobe_due = 1'b1;
       default: strobe_due = 1'b0;
     endcase
 

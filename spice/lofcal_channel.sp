@@ -1,11 +1,8 @@
 * lofcal_baseband channel: RC pole, A1, Tow-Thomas biquad, trim DAC, comparator
 .subckt lofcal_channel vdd vss en inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q
 
-* RC pole: 1.8 kOhm a side plus the 200 Ohm source, C_P across the pair
-xrpp inp pp vss sky130_fd_pr__res_high_po_1p41 l=6.59
-xrpn inn pn vss sky130_fd_pr__res_high_po_1p41 l=6.59
-* C_P = 20.7 pF less about 2.4 pF of A1 gate capacitance
-xcp pp pn sky130_fd_pr__cap_mim_m3_1 w=95.6 l=95.6
+* RC pole
+xpole inp inn pp pn vss rc_pole
 
 xbias vdd vss en vbp ib_op1 ib_op2 ib_cm ib_dac lofcal_bias
 xa1 vdd vss vbp pp pn vcm ser12 shu12 ser3 shu3 sp sn a1_core
