@@ -26,7 +26,10 @@ cln outn 0 1p
 .csparam tstop = {ttest+2.5u}
 .control
 save outp outn en done sel12 sel3 vd vdd#branch
-tran 5n $&tstop
+* The internal step is capped at 20 ns rather than the 5 ns print step. The
+* output is filtered near 2 MHz, and at tt, ss_cold and ff_hot the figures agree
+* with a 5 ns cap within 0.4 % (step_mv) or exactly, in a third of the time.
+tran 5n $&tstop 0 20n
 let vout = v(outp) - v(outn)
 let idd = i(vdd)
 set wr_singlescale

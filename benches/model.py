@@ -15,107 +15,109 @@ ROOT = Path(__file__).resolve().parents[1]
 STEP_NS = 2.0
 DONE_LIMIT_NS = 20000.0
 
-DECK = """model parameters and the transistor channel
+# A1, the pole and the DAC unit. Each deck holds one A1 core, because ngspice's
+# set-up time grows much faster than the number of extracted cores in a deck.
+BLOCK_DECK = """A1, pole and DAC unit for the channel model
 .include {header}
 .include {netlist}
-.include {root}/benches/frame_static.sp
-.param unit_code=0
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
+vcm vcm 0 0.5
+vd vd 0 dc 0 ac 1
 
 * front end: the channel's source, R_P and C_P into A1 on its own bias and load,
 * with op-amp 1's virtual grounds as zero-volt sources
-xbias_fe vdd 0 en vbp_fe ib_op1_fe ib_op2_fe ib_cm_fe ib_dac_fe lofcal_bias
-xl1_fe ib_op1_fe ib_op1_fe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xl2_fe ib_op2_fe ib_op2_fe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xl4_fe ib_dac_fe ib_dac_fe 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-eip_fe ip_fe vcm vd 0 0.5
-ein_fe in_fe vcm vd 0 -0.5
-rs_p_fe ip_fe inp_fe 200
-rs_n_fe in_fe inn_fe 200
-xpole_fe inp_fe inn_fe pp_fe pn_fe 0 rc_pole
-cw_pp_fe pp_fe 0 10f
-cw_pn_fe pn_fe 0 10f
-vser12_fe ser12_fe 0 {{s12*vdd}}
-vshu12_fe shu12_fe 0 {{(1-s12)*vdd}}
-vser3_fe ser3_fe 0 {{s3*vdd}}
-vshu3_fe shu3_fe 0 {{(1-s3)*vdd}}
-xa1_fe vdd 0 vbp_fe pp_fe pn_fe vcm ser12_fe shu12_fe ser3_fe shu3_fe sp_fe sn_fe a1_core
-xload_fe vdd 0 vcm ib_cm_fe sp_fe sn_fe a1_load
-vsp_fe sp_fe 0 0.5
-vsn_fe sn_fe 0 0.5
+xbias vdd 0 en vbp ib_op1 ib_op2 ib_cm ib_dac lofcal_bias
+xl1 ib_op1 ib_op1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl2 ib_op2 ib_op2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl4 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+eip ip vcm vd 0 0.5
+ein in vcm vd 0 -0.5
+rsp ip inp 200
+rsn in inn 200
+xpole inp inn pp pn 0 rc_pole
+cw_pp pp 0 10f
+cw_pn pn 0 10f
+vser12 ser12 0 {{vdd}}
+vshu12 shu12 0 0
+vser3 ser3 0 {{vdd}}
+vshu3 shu3 0 0
+xa1 vdd 0 vbp pp pn vcm ser12 shu12 ser3 shu3 sp sn a1_core
+xload vdd 0 vcm ib_cm sp sn a1_load
+vsp sp 0 0.5
+vsn sn 0 0.5
 
-* biquad in place: A1 at max gain with its inputs at vcm, its load, the DAC at
-* mid-scale and the comparator, driven by a differential current at the summing nodes
-xbias_bq vdd 0 en vbp_bq ib_op1_bq ib_op2_bq ib_cm_bq ib_dac_bq lofcal_bias
-xa1_bq vdd 0 vbp_bq vcm vcm vcm vdd 0 vdd 0 sp_bq sn_bq a1_core
-xload_bq vdd 0 vcm ib_cm_bq sp_bq sn_bq a1_load
-xdac_bq vdd 0 ib_dac_bq 0 0 0 0 0 0 vdd 0 sn_bq sp_bq trim_dac
-xtt_bq vdd 0 ib_op1_bq ib_op2_bq vcm sp_bq sn_bq outp_bq outn_bq tow_thomas
-xcmp_bq vdd 0 0 outp_bq outn_bq q_bq comparator
-clp_bq outp_bq 0 1p
-cln_bq outn_bq 0 1p
-cw_sp_bq sp_bq 0 10f
-cw_sn_bq sn_bq 0 10f
-cw_outp_bq outp_bq 0 10f
-cw_outn_bq outn_bq 0 10f
-iinp_bq vcm sp_bq dc 0 ac 0.5 180
-iinn_bq vcm sn_bq dc 0 ac 0.5
-
-* DAC unit: the DAC on its own bias, summing nodes held at vcm
-xbias_du vdd 0 en vbp_du ib_op1_du ib_op2_du ib_cm_du ib_dac_du lofcal_bias
-xl1_du ib_op1_du ib_op1_du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xl2_du ib_op2_du ib_op2_du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xl3_du ib_cm_du ib_cm_du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
-vb0_du b0_du 0 {{vdd*(unit_code - 2*floor(unit_code/2))}}
-vb1_du b1_du 0 {{vdd*(floor(unit_code/2) - 2*floor(unit_code/4))}}
-vb2_du b2_du 0 {{vdd*(floor(unit_code/4) - 2*floor(unit_code/8))}}
-vb3_du b3_du 0 {{vdd*(floor(unit_code/8) - 2*floor(unit_code/16))}}
-vb4_du b4_du 0 {{vdd*(floor(unit_code/16) - 2*floor(unit_code/32))}}
-vb5_du b5_du 0 {{vdd*(floor(unit_code/32) - 2*floor(unit_code/64))}}
-vb6_du b6_du 0 {{vdd*floor(unit_code/64)}}
-xdac_du vdd 0 ib_dac_du b0_du b1_du b2_du b3_du b4_du b5_du b6_du 0 sn_du sp_du trim_dac
-vsp_du vcm sp_du 0
-vsn_du vcm sn_du 0
+* DAC unit: the DAC at code 0 and at code 127, each on its own bias, summing
+* nodes held at vcm
+xbias_d0 vdd 0 en vbp_d0 ib_op1_d0 ib_op2_d0 ib_cm_d0 ib_dac_d0 lofcal_bias
+xl1_d0 ib_op1_d0 ib_op1_d0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl2_d0 ib_op2_d0 ib_op2_d0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl3_d0 ib_cm_d0 ib_cm_d0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xdac_d0 vdd 0 ib_dac_d0 0 0 0 0 0 0 0 0 sn_d0 sp_d0 trim_dac
+vsp_d0 vcm sp_d0 0
+vsn_d0 vcm sn_d0 0
+xbias_d127 vdd 0 en vbp_d127 ib_op1_d127 ib_op2_d127 ib_cm_d127 ib_dac_d127 lofcal_bias
+xl1_d127 ib_op1_d127 ib_op1_d127 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl2_d127 ib_op2_d127 ib_op2_d127 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl3_d127 ib_cm_d127 ib_cm_d127 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xdac_d127 vdd 0 ib_dac_d127 vdd vdd vdd vdd vdd vdd vdd 0 sn_d127 sp_d127 trim_dac
+vsp_d127 vcm sp_d127 0
+vsn_d127 vcm sn_d127 0
 
 .control
-save vd outp outn i(vsp_fe) i(vsn_fe) outp_bq outn_bq i(vsp_du) i(vsn_du)
+save vd vdd i(vsp) i(vsn) i(vsp_d0) i(vsn_d0) i(vsp_d127) i(vsn_d127)
 
-* DAC unit, from the ends of the code range
-op
-let sink_0 = i(vsn_du) - i(vsp_du)
-set sink_0 = "$&sink_0"
-alterparam unit_code=127
-reset
-op
-let sink_127 = i(vsn_du) - i(vsp_du)
-let dac_unit = (sink_127 - $sink_0)/254
-echo "block dac_unit = $&dac_unit"
-
-* max gain: A1's Gm and pole, the biquad, and the channel
+* Gm at max gain and the DAC unit
 dc vd -1e-3 1e-3 2e-3
-let gm = ((i(vsn_fe) - i(vsp_fe))[1] - (i(vsn_fe) - i(vsp_fe))[0])/2e-3
+let gm = ((i(vsn) - i(vsp))[1] - (i(vsn) - i(vsp))[0])/2e-3
 echo "block gm_max = $&gm"
-ac dec 40 1e3 1e8
-let y = i(vsn_fe) - i(vsp_fe)
+let dac_unit = ((i(vsn_d127) - i(vsp_d127))[0] - (i(vsn_d0) - i(vsp_d0))[0])/254
+echo "block dac_unit = $&dac_unit"
+let supply = v(vdd)[0]
+set supply = "$&supply"
+
+* the pole, with A1's own roll-off
+ac dec 40 1e4 1e7
+let y = i(vsn) - i(vsp)
 let y_mag = mag(y)
-meas ac y_dc find y_mag at=1e3
+meas ac y_dc find y_mag at=1e4
 let y_pole = y_dc/sqrt(2)
 meas ac f_pole when y_mag=y_pole fall=1
 echo "block f_pole = $&f_pole"
-let rt = v(outp_bq) - v(outn_bq)
-let rt_mag = mag(rt)
-let rt_phase = 180/pi*cph(rt)
-meas ac rt_dc find rt_mag at=1e3
-let rt_re = real(rt)
-meas ac rt_sign find rt_re at=1e3
-meas ac f0 when rt_phase=-90
-meas ac rt_f0 find rt_mag at=f0
-let q = rt_f0/rt_dc
-echo "block rt = $&rt_dc"
-echo "block rt_sign = $&rt_sign"
-echo "block f0 = $&f0"
-echo "block q = $&q"
+
+* the other two settings; the selects are sources, so alter needs no reset
+alter vser12 dc = 0
+alter vshu12 dc = $supply
+dc vd -1e-3 1e-3 2e-3
+let gm = ((i(vsn) - i(vsp))[1] - (i(vsn) - i(vsp))[0])/2e-3
+echo "block gm_mid = $&gm"
+
+alter vser3 dc = 0
+alter vshu3 dc = $supply
+dc vd -1e-3 1e-3 2e-3
+let gm = ((i(vsn) - i(vsp))[1] - (i(vsn) - i(vsp))[0])/2e-3
+echo "block gm_min = $&gm"
+.endc
+.end
+"""
+
+# The transistor channel at its three gains, and the biquad's transresistance in
+# place from the current sources that the channel keeps at its summing nodes
+CHANNEL_DECK = """transistor channel and its biquad in place
+.include {header}
+.include {netlist}
+.include {root}/benches/frame_static.sp
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+.control
+save vd outp outn
+
+* max gain
+dc vd -1e-3 1e-3 2e-3
+let gain = ((v(outp) - v(outn))[1] - (v(outp) - v(outn))[0])/2e-3
+echo "channel gain_max = $&gain"
+ac dec 40 1e4 1e7
 let g = db(v(outp) - v(outn))
 meas ac g30 find g at=1e4
 meas ac g30_5mhz find g at=5e6
@@ -125,32 +127,43 @@ echo "channel gain_max_db = $&g30"
 echo "channel f3db = $&f3db"
 echo "channel atten_5mhz_db = $&g30_5mhz"
 
-* the other two settings
-alterparam s12=0
-reset
-dc vd -1e-3 1e-3 2e-3
-let gm = ((i(vsn_fe) - i(vsp_fe))[1] - (i(vsn_fe) - i(vsp_fe))[0])/2e-3
-echo "block gm_mid = $&gm"
-ac dec 40 1e3 1e8
-let g = db(v(outp) - v(outn))
-meas ac g18 find g at=1e4
-echo "channel gain_mid_db = $&g18"
+* biquad: A1's input at rest, a differential current of 1 A into the summing
+* nodes, I_n - I_p
+alter @vd[acmag]=0
+alter @i.xchan.iprcmp[acmag]=0.5
+alter @i.xchan.iprcmp[acphase]=180
+alter @i.xchan.iprcmn[acmag]=0.5
+ac dec 40 1e4 1e7
+let rt = v(outp) - v(outn)
+let rt_mag = mag(rt)
+let rt_phase = 180/pi*cph(rt)
+let rt_re = real(rt)
+meas ac rt_dc find rt_mag at=1e4
+meas ac rt_sign find rt_re at=1e4
+meas ac f0 when rt_phase=-90
+meas ac rt_f0 find rt_mag at=f0
+let q = rt_f0/rt_dc
+echo "block rt = $&rt_dc"
+echo "block rt_sign = $&rt_sign"
+echo "block f0 = $&f0"
+echo "block q = $&q"
 
-alterparam s3=0
-reset
+* the other two settings, at DC
+alter vsel12 dc = 0
 dc vd -1e-3 1e-3 2e-3
-let gm = ((i(vsn_fe) - i(vsp_fe))[1] - (i(vsn_fe) - i(vsp_fe))[0])/2e-3
-echo "block gm_min = $&gm"
-ac dec 40 1e3 1e8
-let g = db(v(outp) - v(outn))
-meas ac g6 find g at=1e4
-echo "channel gain_min_db = $&g6"
+let gain = ((v(outp) - v(outn))[1] - (v(outp) - v(outn))[0])/2e-3
+echo "channel gain_mid = $&gain"
+alter vsel3 dc = 0
+dc vd -1e-3 1e-3 2e-3
+let gain = ((v(outp) - v(outn))[1] - (v(outp) - v(outn))[0])/2e-3
+echo "channel gain_min = $&gain"
 .endc
 .end
 """
 
-BLOCK_NAMES = ("dac_unit", "gm_max", "gm_mid", "gm_min", "f_pole", "rt", "rt_sign", "f0", "q")
-CHANNEL_NAMES = ("gain_max_db", "gain_mid_db", "gain_min_db", "f3db", "atten_5mhz_db")
+BLOCK_NAMES = ("dac_unit", "gm_max", "gm_mid", "gm_min", "f_pole")
+BIQUAD_NAMES = ("rt", "rt_sign", "f0", "q")
+CHANNEL_NAMES = ("gain_max", "gain_mid", "gain_min", "gain_max_db", "f3db", "atten_5mhz_db")
 
 
 def echoed(log, prefix, names):
@@ -333,17 +346,25 @@ def run_checked(command, folder, log_name):
     return done.stdout
 
 
+def spice(deck_text, folder, name):
+    """Run one deck, failing on any ngspice error, and return its output."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                     root=ROOT))
+    log = run_checked(["ngspice", "-b", str(deck)], folder, f"{name}.log")
+    if re.search(r"(?mi)^(error|.*simulation\(s\) aborted|.*cannot alter)", (folder / f"{name}.log").read_text()):
+        raise BadData(f"ngspice failed; see {folder / f'{name}.log'}")
+    return log
+
+
 def run():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # block simulations and the transistor channel
-    deck = folder / "model.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
-    log = run_checked(["ngspice", "-b", str(deck)], folder, "model_spice.log")
-    if re.search(r"(?mi)^(error|.*simulation\(s\) aborted)", log):
-        raise BadData(f"ngspice failed; see {folder / 'model_spice.log'}")
-    block = echoed(log, "block", BLOCK_NAMES)
-    channel = echoed(log, "channel", CHANNEL_NAMES)
+    block_log = spice(BLOCK_DECK, folder, "model_blocks")
+    channel_log = spice(CHANNEL_DECK, folder, "model_channel")
+    block = {**echoed(block_log, "block", BLOCK_NAMES), **echoed(channel_log, "block", BIQUAD_NAMES)}
+    channel = echoed(channel_log, "channel", CHANNEL_NAMES)
     parameters = model_parameters(block)
     (folder / "model_params.svh").write_text(parameter_file(parameters))
 
@@ -367,9 +388,9 @@ def run():
         "model_gain_db": model["gain_max_db"],
         "chan_gain_db": channel["gain_max_db"],
         "model_step1_db": model["gain_max_db"] - model["gain_mid_db"],
-        "chan_step1_db": channel["gain_max_db"] - channel["gain_mid_db"],
+        "chan_step1_db": 20 * math.log10(channel["gain_max"] / channel["gain_mid"]),
         "model_step2_db": model["gain_mid_db"] - model["gain_min_db"],
-        "chan_step2_db": channel["gain_mid_db"] - channel["gain_min_db"],
+        "chan_step2_db": 20 * math.log10(channel["gain_mid"] / channel["gain_min"]),
         "model_f3db_mhz": model["f3db"] / 1e6,
         "chan_f3db_mhz": channel["f3db"] / 1e6,
         "model_atten_5mhz_db": model["atten_5mhz_db"],

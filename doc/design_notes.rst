@@ -195,9 +195,10 @@ Gain change on the rounding unit's release
    Dropping cal removes the rounding unit, one unit through R_FB or about
    9 mV at the output, and the selects could follow gain half a clock later.
    done and the release of the selects now wait for the second rising edge
-   after cal falls (1.5 us), and calibration ends 17.3 us after enable
-   (``cosim`` bench). The ``channel_gain18`` bench requests 18 dB from
-   enable, so its first gain change comes as early as the logic allows.
+   after cal falls (1.5 us), and calibration ended 17.3 us after enable
+   (``cosim`` bench), 18.3 us since every bit gets two cycles (below). The
+   ``channel_gain18`` bench requests 18 dB from enable, so its first gain
+   change comes as early as the logic allows.
 
 Low bits decided on a ringing output
    The first schedule gave bits 5 to 3 two cycles and bits 2 to 0 one, so
@@ -373,10 +374,18 @@ but the widening has not been broken down between the three changes. The
 lowest sample keeps 0.19 dB to the limit.
 
 Magic extracts every finger of the core as a device of its own, 468
-transistors where the schematic has 91, so one channel run at tt takes
-3 min 14 s against about 1 min 10 s on the schematic, and the whole
-``signoff run`` of ``signoff/lofcal_baseband.toml`` took 21 min on 8 cores.
-``.ci/run`` on a clean clone, with all three configurations, took 21 min 20 s.
+transistors where the schematic has 91, so one channel run at tt took
+3 min 14 s against about 1 min 10 s on the schematic. With the model, logic
+and flow benches and three more faults, ``.ci/run`` on a clean clone took
+39 min 39 s, and a lone channel run 4 min 28 s on the same machine later, so
+the machine had also slowed. The channel benches' transient now caps its
+internal step at 20 ns rather than at the 5 ns print step, because the output
+is filtered near 2 MHz. At tt, ss_cold and ff_hot every channel figure agrees
+with the 5 ns runs exactly or within 0.4 % (the output step), and a channel
+run at tt takes 1 min 36 s. The model bench runs its block simulations and the
+transistor channel as two decks with one A1 core each, because ngspice's
+set-up time grew from 12 s for one extracted core to 150 s for three in one
+deck.
 
 Input-referred noise at tt is 20.4 uVrms (``noise`` bench, extracted core),
 slightly above the 17 uVrms of the plan's budget and well inside the 30 uVrms
@@ -387,3 +396,19 @@ The biquad's Q is 1.09 rather than 1.0 and its f0 about 4 % low, because
 op-amp 1's loop gain at f0 is finite (its loop crosses near 85 MHz with A1's
 capacitance on the summing nodes). The channel's -3 dB point is 1.98 MHz and
 its attenuation at 5 MHz 25.0 dB at tt (``ac`` bench, extracted core).
+
+The flow's worst slack is 0.31 ns at the slow corner and 0.10 ns at the fast
+one (``flow`` bench), where hundreds of nanoseconds were expected. Both come
+from the removal check of rst_n into the other flops' asynchronous resets,
+which is a hold-type check and so has a slack of a gate delay or two whatever
+the period. The flow repairs hold to its 0.1 ns margin. The setup paths inside
+the clock keep about 97 ns, because the constraints give the analog side
+400 ns of each 500 ns half period on every port, and the 10 ns bound on the
+asynchronous inputs en and gain keeps 8.8 ns.
+
+The model bench places the channel's -3 dB point 0.4 to 0.5 % below the
+transistors' and its attenuation at 5 MHz 0.4 dB above them at every corner,
+while the gains agree within 0.004 dB. The model takes the front end as one
+pole fitted at its -3 dB point and the biquad as an ideal second-order section
+fitted at DC and f0, so the difference lies in the response away from those
+points. It has not been traced further.

@@ -191,7 +191,8 @@ faults), each finding with its failing case.
        after that release reads it as a gain-change step.
      - moderate
      - done and the selects wait for the second rising edge after cal falls
-       (1.5 us), so calibration ends about 17.3 us after enable.
+       (1.5 us), so calibration ended about 17.3 us after enable (18.3 us
+       since R20).
      - Own row ``output_step_gain18`` (``channel_gain18`` bench, 18 dB
        requested from enable, at every corner) and ``cal_time``.
    * - R16

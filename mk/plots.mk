@@ -1,4 +1,4 @@
-# Datasheet curves from the ac and noise benches' run folders of a sign-off run
+# Datasheet curves from the run folders of a sign-off run
 
 PLOTS_DIR ?= build/signoff/lofcal_baseband/spec
 
@@ -6,3 +6,4 @@ PLOTS_DIR ?= build/signoff/lofcal_baseband/spec
 plots: $(VENV)/stamp
 	$(PYTHON) doc/plot_gain.py $(PLOTS_DIR)/ac doc/gain.png
 	$(PYTHON) doc/plot_noise.py $(PLOTS_DIR)/noise doc/noise.png
+	$(PYTHON) doc/plot_channel.py $(PLOTS_DIR)/channel/tt doc/channel_tt.png

@@ -1,0 +1,471 @@
+lofcal_baseband datasheet
+=========================
+
+lofcal_baseband is one I or Q baseband channel of a direct-conversion cellular
+receiver on SKY130. It takes the mixer's differential output, filters it with
+a third-order lowpass whose -3 dB point is near 1.92 MHz, and amplifies it by
+30, 18 or 6 dB. At enable it trims its own DC offset with a 7-bit current DAC
+and a successive-approximation search, and the gain then changes without
+moving that trim, because the transconductor A1 switches the inputs of its
+12:3:1 pMOS pairs to the common mode and never changes a bias current.
+
+::
+
+             R_P                A1 (pairs 12:3:1)        op-amp 1           op-amp 2
+   inp ──/\/\──┬──► ┌──────────────────┐ sp,sn ┌──────────┐ o1 ┌──────────┐ outp,outn
+   inn ──/\/\──┤    │ pair 12  sel12   │──────►│ C1 ‖ R_Q │─R2─►│    C2    │───┬──► ADC
+               C_P  │ pair 3   sel3    │   ▲   └──────────┘    └──────────┘   │
+   vcm ───────────► │ pair 1           │   │◄────────── R_FB (crossed) ──────┤
+                    └──────────────────┘   │                                 ▼
+   lofcal_bias ── vbp, ib_* ───────► trim_dac (d6..d0, cal), a1_load   comparator ─► cmp_q
+                                                    ▲                      ▲
+   en, clk, gain[1:0] ──► lofcal_ctrl (SAR, sequencer, gain) ──────────────┘ cmp_clk ──► done
+
+The channel is hand-written SPICE on the sky130A kit, with the A1 core drawn
+and extracted. The calibration logic lofcal_ctrl is synthesisable
+SystemVerilog, and rtl/lofcal_channel_model.sv is a real-number model of the
+whole channel for system simulations.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V. vss is also the substrate.
+   * - inp, inn
+     - analog in
+     - Differential input from the mixer, common mode 0.5 V. The channel's
+       figures assume a source of 200 Ohm a side.
+   * - vcm
+     - analog in
+     - Common-mode reference, 0.5 V. It sets every common mode in the channel
+       and feeds only gates and the A1 input switches, so it carries no DC
+       current.
+   * - outp, outn
+     - analog out
+     - Differential output at common mode vcm, for 1 pF a side (the ADC) plus
+       the internal comparator.
+   * - en
+     - digital in
+     - High to run. Low powers the channel down and resets the logic
+       asynchronously. A rising edge starts a calibration.
+   * - clk
+     - digital in
+     - 1 MHz calibration clock. Every settling time of the search is counted
+       in its cycles, so it must not run faster.
+   * - gain[1:0]
+     - digital in
+     - 0 selects 30 dB, 1 selects 18 dB, 2 and 3 select 6 dB. Asynchronous,
+       synchronized inside.
+   * - done
+     - digital out
+     - High once the calibration has ended and the gain follows gain[1:0].
+
+Logic levels are vss and vdd. Inside, lofcal_ctrl drives the channel's sel12,
+sel3, d[6:0], cal and cmp_clk through kit inverters and reads cmp_q.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Input and vcm common mode
+     -
+     - 0.5
+     -
+     - V
+   * - Clock frequency
+     -
+     - 1
+     - 1
+     - MHz
+   * - Output load, each side
+     -
+     - 1
+     -
+     - pF
+
+The corners used below are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C,
+resistors and capacitors high) and ff_hot (fast, 1.98 V, 85 C, resistors and
+capacitors low). The mismatch run is 20 fixed-seed samples at tt.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``signoff run signoff/lofcal_baseband.toml`` on
+this release, bench by bench, unless a row names another run. Source says what
+was simulated: "extracted core" means the A1 core's extracted layout with the
+other blocks as schematics, "schematic" a block's schematic alone, and "model"
+the real-number model. Min and Max are over the three corners, and the
+mismatch column gives the range of the 20 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 9 9 12 12 11 14
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Mismatch
+     - Limit
+     - Bench
+     - Source
+   * - Residual offset after trim, input-referred, 30 dB, zero input
+     - @RESIDUAL_MIN@ uV
+     - @RESIDUAL_TT@ uV
+     - @RESIDUAL_MAX@ uV
+     - @RESIDUAL_MC@ uV
+     - +-1000 uV
+     - channel
+     - extracted core
+   * - Residual with +-10 mV applied at the input
+     - @CANCEL_MIN@ uV
+     -
+     - @CANCEL_MAX@ uV
+     -
+     - +-1000 uV
+     - channel_offset
+     - extracted core
+   * - Output step at a gain change, zero input, after trim
+     - @STEP_MIN@ mV
+     - @STEP_TT@ mV
+     - @STEP_MAX@ mV
+     - @STEP_MC@ mV
+     - 10 mV max
+     - channel
+     - extracted core
+   * - DC gain at 30 dB
+     - @GAIN_MIN@ dB
+     - @GAIN_TT@ dB
+     - @GAIN_MAX@ dB
+     -
+     -
+     - model
+     - extracted core
+   * - Gain step, 30 to 18 dB
+     - @STEP1_MIN@ dB
+     - @STEP1_TT@ dB
+     - @STEP1_MAX@ dB
+     - @STEP1_MC@ dB
+     - 11.5 to 12.5 dB
+     - ac
+     - extracted core
+   * - Gain step, 18 to 6 dB
+     - @STEP2_MIN@ dB
+     - @STEP2_TT@ dB
+     - @STEP2_MAX@ dB
+     - @STEP2_MC@ dB
+     - 11.5 to 12.5 dB
+     - ac
+     - extracted core
+   * - -3 dB frequency at 30 dB
+     - @F3DB_MIN@ MHz
+     - @F3DB_TT@ MHz
+     - @F3DB_MAX@ MHz
+     -
+     -
+     - ac
+     - extracted core
+   * - Attenuation at 5 MHz against DC, 30 dB
+     - @ATTEN_MIN@ dB
+     - @ATTEN_TT@ dB
+     - @ATTEN_MAX@ dB
+     -
+     - 15 dB min
+     - ac
+     - extracted core
+   * - Input-referred noise, 10 kHz to 1.92 MHz, 30 dB
+     - @NOISE_MIN@ uVrms
+     - @NOISE_TT@ uVrms
+     - @NOISE_MAX@ uVrms
+     -
+     - 30 uVrms max
+     - noise
+     - extracted core
+   * - Calibration time from enable
+     - @CAL_MIN@ us
+     - @CAL_TT@ us
+     - @CAL_MAX@ us
+     -
+     - 20 us max
+     - channel
+     - extracted core
+   * - Power after calibration
+     - @POWER_MIN@ mW
+     - @POWER_TT@ mW
+     - @POWER_MAX@ mW
+     -
+     - 7 mW max (tt)
+     - channel
+     - extracted core
+   * - Bias start-up after enable
+     - @EN_MIN@ us
+     - @EN_TT@ us
+     - @EN_MAX@ us
+     -
+     - 5 us max
+     - startup
+     - extracted core
+   * - Bias start-up after the supply ramp
+     - @PON_MIN@ us
+     - @PON_TT@ us
+     - @PON_MAX@ us
+     -
+     - 5 us max
+     - startup
+     - extracted core
+   * - Phase margin, op-amp 1 and 2 loops in place
+     - @PM_OP_MIN@ deg
+     -
+     -
+     -
+     - 45 deg min
+     - stability
+     - extracted core
+   * - Phase margin, common-mode loops
+     - @PM_CM_MIN@ deg
+     -
+     -
+     -
+     - 45 deg min
+     - stability
+     - extracted core
+   * - Residual at -40 and 85 C after a 27 C trim (stretch)
+     -
+     -
+     -
+     - @DRIFT_MC@ uV
+     - +-1000 uV
+     - drift
+     - extracted core
+
+The residual with zero input sits near half an LSB by design. The DAC's
+differential current is an odd number of units, so with no offset at all the
+search ends one unit, half an LSB, from zero. The DC gain at 30 dB is the
+transistor channel's, as the ``model`` bench prints it beside the model's.
+
+Calibration and gain changes
+----------------------------
+
+en resets lofcal_ctrl asynchronously and is released through two flops, so
+the search starts at the first or second rising clock edge after en rises.
+The code starts at 64 with the rounding unit on (cal high) and the gain held
+at 30 dB. The search then runs as follows, counted in rising edges after the
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Edge after release
+     - Action
+   * - 1 to 3
+     - Wait for the bias and the filter to settle (the bias starts within
+       0.12 us).
+   * - 3, 5, 7 ... 15
+     - Strobe the comparator for bits 6 down to 0. Each bit is decided on the
+       falling edge that follows, 0.5 us later, and kept while the output is
+       still positive. Every strobe comes 1.5 us after the previous decision.
+   * - 15.5
+     - The last decision. cal falls and the rounding unit leaves, about 9 mV
+       at the output.
+   * - 17
+     - done rises and the gain starts to follow gain[1:0].
+
+With the bench's timing (en at 2.2 us, rising edges at 0.5 us past each
+microsecond) done comes 18.3 us after en. It can come as late as 19.0 us if en
+arrives just after a rising edge. A change of gain[1:0] reaches the A1 switches
+2.5 to 3.5 us later, because it passes a two-flop synchronizer and is taken only
+when two successive samples agree. A change of both bits, from 18 to 6 dB or
+back, therefore never passes through 30 dB. A gain other than 30 dB requested
+before or during calibration is applied at done.
+
+Power-up and enable
+-------------------
+
+Hold en low while vdd ramps, so the logic is in reset and the channel powered
+down. Raise en once vdd is within its range and the clock runs. The bias starts
+within 0.12 us of en at every corner (``startup`` bench), and own row
+``startup_enable_search`` holds this to 2.5 us, because the first strobe can
+come 4.0 us after en. A bias that must start with the supply, with en tied
+high, settles within 1.02 us of the end of the ramp. Toggling en low and high
+again runs a new calibration, which ends on the same code when nothing has
+changed.
+
+What the trim does not do
+-------------------------
+
+The search cancels the offsets that the channel makes itself (the A1 pairs,
+the sinks, the op-amps and the DAC), which stay at the output at every gain.
+An offset that arrives at inp and inn with the signal, for example the mixer's
+own DC offset, is amplified with the gain like the signal. The search also
+cancels it at 30 dB, but after a change to 18 or 6 dB the output moves by the
+gain difference times that offset. The ``channel`` bench with 1 mV applied at
+the input (``signoff sim signoff/lofcal_baseband.toml channel --corner tt --at
+vos=0.001``, extracted core) shows a step of @VOS_STEP@ mV at the gain changes,
+against @STEP_TT@ mV with zero input. That offset must be removed ahead of the
+channel, or tracked by the receiver.
+
+Real-number model
+-----------------
+
+rtl/lofcal_channel_model.sv models the channel for the chip's simulations.
+Its ports mirror the channel's (inp, inn and vcm as real inputs, outp and outn
+as real outputs, and en, sel12, sel3, d[6:0], cal, cmp_clk and cmp_q as
+logic), so it connects to lofcal_ctrl as the transistors do. It steps every
+2 ns by the trapezoidal rule, whose error at 1.92 MHz is far below 0.01 dB,
+and builds in Icarus Verilog (``iverilog -g2012``). It is linear: the op-amps'
+clipping and the common modes are not modelled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - F_POLE
+     - 1.92 MHz
+     - RC pole, source included
+   * - GM12, GM3, GM1
+     - 1.2, 0.3, 0.1 mS
+     - each pair's transconductance, switched by sel12 and sel3 (pair 1 is
+       always on)
+   * - IOS12, IOS3, IOS1
+     - 0
+     - each pair's offset current, present at every gain
+   * - RT, F0, Q
+     - 19.8 kOhm, 1.92 MHz, 1
+     - the biquad's DC transresistance, natural frequency and quality factor
+   * - I_UNIT
+     - 0.43 uA
+     - the DAC unit. A code step is two units, and the rounding unit is one.
+   * - CMP_OFFSET
+     - 0
+     - the comparator's input offset
+   * - STEP_NS
+     - 2
+     - time step
+
+The defaults are the design values. The ``model`` bench simulates A1 with its
+own bias and load (its Gm at the three settings and the pole with the source),
+the biquad in place and the DAC unit at each corner, writes them as the
+model's parameters, and compares the model with the transistor channel's ac
+at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - ``model`` bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain at 30 dB, model / transistors
+     - @M_TT_GAIN@
+     - @M_SS_GAIN@
+     - @M_FF_GAIN@
+   * - Difference (limit 0.5 dB)
+     - @M_TT_ERR@ dB
+     - @M_SS_ERR@ dB
+     - @M_FF_ERR@ dB
+   * - Step 30 to 18 dB, model / transistors
+     - @M_TT_S1@
+     - @M_SS_S1@
+     - @M_FF_S1@
+   * - Step 18 to 6 dB, model / transistors
+     - @M_TT_S2@
+     - @M_SS_S2@
+     - @M_FF_S2@
+   * - -3 dB frequency, model / transistors
+     - @M_TT_F3@
+     - @M_SS_F3@
+     - @M_FF_F3@
+   * - Attenuation at 5 MHz, model / transistors
+     - @M_TT_AT@
+     - @M_SS_AT@
+     - @M_FF_AT@
+   * - Parameters: F_POLE, F0, Q
+     - @M_TT_P1@
+     - @M_SS_P1@
+     - @M_FF_P1@
+   * - Parameters: Gm at 30 dB, RT, I_UNIT
+     - @M_TT_P2@
+     - @M_SS_P2@
+     - @M_FF_P2@
+   * - Calibration sweep: 45 offsets, failures, worst residual
+     - @M_TT_SW@
+     - @M_SS_SW@
+     - @M_FF_SW@
+
+The sweep runs lofcal_ctrl on the model with the channel's own offset at 45
+values from 1.25 times the DAC's range below zero to 1.25 times above it. Every
+calibration inside the range must end within half a code step (one unit,
+input-referred), every one past it on the end code of its side, and all within
+20 us. The worst residual equals half a code step because the swept offset of
+zero leaves exactly one unit. The model places the -3 dB point 0.4 to 0.5 %
+low and the attenuation at 5 MHz 0.4 dB high, because it leaves out the
+op-amps' own poles.
+
+Calibration logic
+-----------------
+
+lofcal_ctrl passes the kit's stock OpenROAD flow on sky130hd (``flow`` bench,
+``flow/run.sh``) with the slow and fast Liberty corners and a 5 % derate. It
+routes with no DRC or antenna violation in a 90 x 90 um die (1657 um2 of cells,
+35 % of the core). The worst slack is @SLACK_SLOW@ ns at the slow corner and
+@SLACK_FAST@ ns at the fast corner. Both are removal checks of the reset
+flops, which behave like hold checks. Setup paths inside the clock have about
+97 ns to spare against the 400 ns given to the analog side on each port. Its
+self-checking testbench around the model (``logic`` bench, 26 checks) and the
+reset test in Icarus, which finds no output unknown once en is low, both pass.
+
+Curves
+------
+
+Gain against frequency at the three settings over the corners (``ac`` bench,
+extracted core):
+
+.. image:: gain.png
+
+Calibration from enable, then gain changes of 30, 18, 6, 18 and 30 dB and a
+1 mV test step at the input (``channel`` bench at tt, extracted core):
+
+.. image:: channel_tt.png
+
+Input-referred noise density at 30 dB over the corners (``noise`` bench,
+extracted core, from ngspice's .noise):
+
+.. image:: noise.png
+
+The drawn A1 core, 169.4 x 124.4 um (``layout/a1_core.tcl``):
+
+.. image:: a1_core_layout.png
+
+The three curves above are made by ``make plots`` from the run folders of a
+sign-off run, and the layout by ``make layout-png``.

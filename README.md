@@ -69,19 +69,41 @@ The zero-input residual sits near half an LSB by construction. The DAC's
 differential current is an odd number of units, so with no offset the search
 ends one unit, half an LSB, from zero (0.27 mV input-referred at tt).
 
-The same run holds both planted faults of this configuration: halving both
-Miller capacitors (`tests/faults/fault_miller_half.patch`) fails
-`opamp1_crossover`, and wiring one unit of pair 12 to the other side
-(`tests/faults/fault_centroid_break.patch`) fails `gain_step_1`.
+The real-number model, the logic and its flow are judged in the same run:
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its
-agreement with the transistors, the logic testbench and reset test, the
-logic's flow, the datasheet, and the degeneration and SAR faults.
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| Model gain at 30 dB against the transistors | at most 0.5 dB | @M_TT_ERR@ dB | @M_SS_ERR@ dB | @M_FF_ERR@ dB | model | model and extracted core |
+| Model calibration sweep, failures of 45 offsets | 0 (own row) | @M_TT_F@ | @M_SS_F@ | @M_FF_F@ | model | model with lofcal_ctrl |
+| Model calibration sweep, worst residual | within +-1000 uV (own row) | @M_TT_R@ uV | @M_SS_R@ uV | @M_FF_R@ uV | model | model with lofcal_ctrl |
+| Logic testbench failures, 26 checks | 0 | @LOGIC_F@ | | | logic | lofcal_ctrl and the model, Icarus |
+| Outputs unknown in the reset test | 0 | @LOGIC_R@ | | | logic | lofcal_ctrl, Icarus |
+| Routed slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | @SLACK_SLOW@ / @SLACK_FAST@ ns | | | flow | stock OpenROAD flow |
+| Routing DRC and antenna violations | 0 | @FLOW_V@ | | | flow | stock OpenROAD flow |
+
+The model takes every parameter from block simulations that its bench runs at
+the same corner: A1's Gm at the three settings with its own bias and load, the
+RC pole, the biquad in place and the DAC unit. `doc/datasheet.rst` gives them
+with the model's gain steps and -3 dB frequency beside the transistors'. Its
+calibration sweep found that the first settling rule (0.5 us before the
+strobes of bits 2 to 0) let the search end one code off at ss_cold, so every
+strobe now comes 1.5 us after the previous decision and calibration ends
+18.3 us after enable (`doc/design_notes.rst`).
+
+The same run holds the planted faults, each a patch in `tests/faults/`:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `fault_miller_half` | both Miller capacitors at half area | `opamp1_crossover` |
+| `fault_centroid_break` | one unit of pair 12 wired to the other side in the layout | `gain_step_1` |
+| `fault_degeneration_half` | two segments of R_D3 in parallel, in the schematic and the layout | `gain_step_1`, and as `fault_degeneration_half_model` the own row `model_step_1` |
+| `fault_sar_keep_inverted` | the search's keep decision inverted | `logic_bench` |
 
 The waveform below is the channel bench at tt: calibration from enable at
-2.2 us to done near 19.5 us, then the gain changes and a 1 mV gain test step
-at 43 us. It was made by `doc/plot_channel.py` from that run, the same plot
-that `make sim` writes to `build/`.
+2.2 us to done near 20.5 us, then the gain changes and a 1 mV gain test step
+at 43 us. It was made by `doc/plot_channel.py` from that run (`make plots`),
+the same plot that `make sim` writes to `build/`. The datasheet,
+`doc/datasheet.rst`, has the channel's pins, timing and curves.
 
 ![channel at tt](doc/channel_tt.png)
 
@@ -133,8 +155,12 @@ Two commands do everything, set-up included:
 | `make sim` | builds the logic for d_cosim, runs the whole channel at tt (calibration, then 30, 18, 6, 18, 30 dB), prints its figures and writes a waveform plot to `build/channel_tt.png`. `make sim CORNER=ss_cold` runs another corner. |
 | `make test` | builds everything from source (the logic for d_cosim and the A1 core's GDS), runs the tests of our own measurement code, then `signoff run` on each configuration in `signoff/` (`lofcal_baseband`, `a1_core`, `lofcal_crossings`), and prints `signoff/pending`. |
 
+`make flow` runs the OpenROAD flow on lofcal_ctrl alone into `build/flow`,
+and `make plots` redraws the datasheet's curves from a sign-off run's folders.
+
 Tools needed: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus
-Verilog, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with venv (the Makefile
+Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with venv (the Makefile
 installs pytest and matplotlib into `build/venv`), and `signoff`, the
 project's sign-off command. signoff's last line is its verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
@@ -144,10 +170,11 @@ failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | blocks lofcal_bias, a1_core, a1_switch_drive, a1_load, trim_dac, opamp_fd, comparator; levels tow_thomas and lofcal_channel |
-| `rtl/` | lofcal_ctrl and its d_cosim wrapper |
+| `spice/` | blocks rc_pole, lofcal_bias, a1_core, a1_switch_drive, a1_load, trim_dac, opamp_fd, comparator; levels tow_thomas and lofcal_channel |
+| `rtl/` | lofcal_ctrl, its d_cosim wrapper, and the real-number model lofcal_channel_model |
+| `flow/` | the OpenROAD flow's configuration, constraints, hooks and run script for lofcal_ctrl |
 | `layout/` | the A1 core's layout script |
-| `benches/` | the ngspice decks, the trim-drift command bench, the measurement code and the crossed-corner configuration and script |
+| `benches/` | the ngspice decks, the command benches (trim drift, model, logic, flow) with their testbenches, the measurement code and the crossed-corner configuration and script |
 | `signoff/` | the configurations, the exact copy of the locked limits, the pending list |
-| `tests/` | tests of the measurement code, planted faults (`faults/`) |
-| `doc/` | design review, design notes, plot scripts and their pictures |
+| `tests/` | tests of the measurement code, inputs written for them (`cases/`), planted faults (`faults/`) |
+| `doc/` | datasheet, design review, design notes, plot scripts and their pictures |
