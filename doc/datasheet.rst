@@ -136,111 +136,111 @@ mismatch column gives the range of the 20 samples.
      - Bench
      - Source
    * - Residual offset after trim, input-referred, 30 dB, zero input
-     - @RESIDUAL_MIN@ uV
-     - @RESIDUAL_TT@ uV
-     - @RESIDUAL_MAX@ uV
-     - @RESIDUAL_MC@ uV
+     - -317 uV
+     - 271 uV
+     - 271 uV
+     - -333 to 307 uV
      - +-1000 uV
      - channel
      - extracted core
    * - Residual with +-10 mV applied at the input
-     - @CANCEL_MIN@ uV
+     - -162 uV
      -
-     - @CANCEL_MAX@ uV
+     - 162 uV
      -
      - +-1000 uV
      - channel_offset
      - extracted core
    * - Output step at a gain change, zero input, after trim
-     - @STEP_MIN@ mV
-     - @STEP_TT@ mV
-     - @STEP_MAX@ mV
-     - @STEP_MC@ mV
+     - 0.36 mV
+     - 0.44 mV
+     - 0.53 mV
+     - 0.42 to 0.46 mV
      - 10 mV max
      - channel
      - extracted core
-   * - DC gain at 30 dB
-     - @GAIN_MIN@ dB
-     - @GAIN_TT@ dB
-     - @GAIN_MAX@ dB
+   * - DC gain at the 30 dB setting
+     - 30.2
+     - 31.0
+     - 31.0
      -
-     -
-     - model
+     - 28 to 36 (own row)
+     - ac
      - extracted core
    * - Gain step, 30 to 18 dB
-     - @STEP1_MIN@ dB
-     - @STEP1_TT@ dB
-     - @STEP1_MAX@ dB
-     - @STEP1_MC@ dB
+     - 11.89 dB
+     - 12.00 dB
+     - 12.02 dB
+     - 11.69 to 12.15 dB
      - 11.5 to 12.5 dB
      - ac
      - extracted core
    * - Gain step, 18 to 6 dB
-     - @STEP2_MIN@ dB
-     - @STEP2_TT@ dB
-     - @STEP2_MAX@ dB
-     - @STEP2_MC@ dB
+     - 11.93 dB
+     - 12.00 dB
+     - 12.01 dB
+     - 11.86 to 12.05 dB
      - 11.5 to 12.5 dB
      - ac
      - extracted core
    * - -3 dB frequency at 30 dB
-     - @F3DB_MIN@ MHz
-     - @F3DB_TT@ MHz
-     - @F3DB_MAX@ MHz
+     - 1.62 MHz
+     - 1.98 MHz
+     - 2.49 MHz
      -
      -
      - ac
      - extracted core
    * - Attenuation at 5 MHz against DC, 30 dB
-     - @ATTEN_MIN@ dB
-     - @ATTEN_TT@ dB
-     - @ATTEN_MAX@ dB
+     - 19.1 dB
+     - 25.0 dB
+     - 30.2 dB
      -
      - 15 dB min
      - ac
      - extracted core
    * - Input-referred noise, 10 kHz to 1.92 MHz, 30 dB
-     - @NOISE_MIN@ uVrms
-     - @NOISE_TT@ uVrms
-     - @NOISE_MAX@ uVrms
+     - 20.0 uVrms
+     - 20.4 uVrms
+     - 20.4 uVrms
      -
      - 30 uVrms max
      - noise
      - extracted core
    * - Calibration time from enable
-     - @CAL_MIN@ us
-     - @CAL_TT@ us
-     - @CAL_MAX@ us
+     - 18.3 us
+     - 18.3 us
+     - 18.3 us
      -
      - 20 us max
      - channel
      - extracted core
    * - Power after calibration
-     - @POWER_MIN@ mW
-     - @POWER_TT@ mW
-     - @POWER_MAX@ mW
+     - 2.03 mW
+     - 3.21 mW
+     - 4.74 mW
      -
      - 7 mW max (tt)
      - channel
      - extracted core
    * - Bias start-up after enable
-     - @EN_MIN@ us
-     - @EN_TT@ us
-     - @EN_MAX@ us
+     - 0.09 us
+     - 0.11 us
+     - 0.12 us
      -
      - 5 us max
      - startup
      - extracted core
    * - Bias start-up after the supply ramp
-     - @PON_MIN@ us
-     - @PON_TT@ us
-     - @PON_MAX@ us
+     - 0.82 us
+     - 0.91 us
+     - 1.02 us
      -
      - 5 us max
      - startup
      - extracted core
    * - Phase margin, op-amp 1 and 2 loops in place
-     - @PM_OP_MIN@ deg
+     - 89.7 deg
      -
      -
      -
@@ -248,7 +248,7 @@ mismatch column gives the range of the 20 samples.
      - stability
      - extracted core
    * - Phase margin, common-mode loops
-     - @PM_CM_MIN@ deg
+     - 65.6 deg
      -
      -
      -
@@ -259,24 +259,24 @@ mismatch column gives the range of the 20 samples.
      -
      -
      -
-     - @DRIFT_MC@ uV
+     - -342 to 495 uV
      - +-1000 uV
      - drift
      - extracted core
 
 The residual with zero input sits near half an LSB by design. The DAC's
 differential current is an odd number of units, so with no offset at all the
-search ends one unit, half an LSB, from zero. The DC gain at 30 dB is the
-transistor channel's, as the ``model`` bench prints it beside the model's.
+search ends one unit, half an LSB, from zero. The DC gain is the ratio of
+output to input voltage, positive because the channel does not invert.
 
 Calibration and gain changes
 ----------------------------
 
 en resets lofcal_ctrl asynchronously and is released through two flops, so
-the search starts at the first or second rising clock edge after en rises.
-The code starts at 64 with the rounding unit on (cal high) and the gain held
-at 30 dB. The search then runs as follows, counted in rising edges after the
-release.
+the logic leaves reset at the second rising clock edge after en rises, 1 to
+2 us later. The code starts at 64 with the rounding unit on (cal high) and the
+gain held at 30 dB. The search then runs as follows, counted in rising edges
+from the release (edge 0).
 
 .. list-table::
    :header-rows: 1
@@ -284,9 +284,9 @@ release.
 
    * - Edge after release
      - Action
-   * - 1 to 3
+   * - 0 to 3
      - Wait for the bias and the filter to settle (the bias starts within
-       0.12 us).
+       0.12 us, and the filter needs about 1.3 us at ss_cold).
    * - 3, 5, 7 ... 15
      - Strobe the comparator for bits 6 down to 0. Each bit is decided on the
        falling edge that follows, 0.5 us later, and kept while the output is
@@ -300,10 +300,10 @@ release.
 With the bench's timing (en at 2.2 us, rising edges at 0.5 us past each
 microsecond) done comes 18.3 us after en. It can come as late as 19.0 us if en
 arrives just after a rising edge. A change of gain[1:0] reaches the A1 switches
-2.5 to 3.5 us later, because it passes a two-flop synchronizer and is taken only
+3 to 4 us later, because it passes a two-flop synchronizer and is taken only
 when two successive samples agree. A change of both bits, from 18 to 6 dB or
 back, therefore never passes through 30 dB. A gain other than 30 dB requested
-before or during calibration is applied at done.
+before or during calibration is applied one clock cycle after done.
 
 Power-up and enable
 -------------------
@@ -312,10 +312,10 @@ Hold en low while vdd ramps, so the logic is in reset and the channel powered
 down. Raise en once vdd is within its range and the clock runs. The bias starts
 within 0.12 us of en at every corner (``startup`` bench), and own row
 ``startup_enable_search`` holds this to 2.5 us, because the first strobe can
-come 4.0 us after en. A bias that must start with the supply, with en tied
-high, settles within 1.02 us of the end of the ramp. Toggling en low and high
-again runs a new calibration, which ends on the same code when nothing has
-changed.
+come 4.0 us after en. With en tied to the supply, the bias starts on its own
+and settles within 1.02 us of the start of a 1 us ramp. Toggling en low and
+high again runs a new calibration, which ends on the same code when nothing
+has changed.
 
 What the trim does not do
 -------------------------
@@ -327,8 +327,8 @@ own DC offset, is amplified with the gain like the signal. The search also
 cancels it at 30 dB, but after a change to 18 or 6 dB the output moves by the
 gain difference times that offset. The ``channel`` bench with 1 mV applied at
 the input (``signoff sim signoff/lofcal_baseband.toml channel --corner tt --at
-vos=0.001``, extracted core) shows a step of @VOS_STEP@ mV at the gain changes,
-against @STEP_TT@ mV with zero input. That offset must be removed ahead of the
+vos=0.001``, extracted core) shows a step of 27.5 mV at the gain changes,
+against 0.44 mV with zero input. That offset must be removed ahead of the
 channel, or tracked by the receiver.
 
 Real-number model
@@ -387,41 +387,41 @@ at the same corner.
      - ss_cold
      - ff_hot
    * - Gain at 30 dB, model / transistors
-     - @M_TT_GAIN@
-     - @M_SS_GAIN@
-     - @M_FF_GAIN@
+     - 29.830 / 29.831 dB
+     - 29.595 / 29.596 dB
+     - 29.806 / 29.802 dB
    * - Difference (limit 0.5 dB)
-     - @M_TT_ERR@ dB
-     - @M_SS_ERR@ dB
-     - @M_FF_ERR@ dB
+     - 0.001 dB
+     - 0.001 dB
+     - 0.003 dB
    * - Step 30 to 18 dB, model / transistors
-     - @M_TT_S1@
-     - @M_SS_S1@
-     - @M_FF_S1@
+     - 12.00 / 12.00 dB
+     - 11.89 / 11.89 dB
+     - 12.02 / 12.02 dB
    * - Step 18 to 6 dB, model / transistors
-     - @M_TT_S2@
-     - @M_SS_S2@
-     - @M_FF_S2@
+     - 12.00 / 12.00 dB
+     - 11.93 / 11.93 dB
+     - 12.01 / 12.01 dB
    * - -3 dB frequency, model / transistors
-     - @M_TT_F3@
-     - @M_SS_F3@
-     - @M_FF_F3@
+     - 1.967 / 1.976 MHz
+     - 1.610 / 1.616 MHz
+     - 2.477 / 2.489 MHz
    * - Attenuation at 5 MHz, model / transistors
-     - @M_TT_AT@
-     - @M_SS_AT@
-     - @M_FF_AT@
+     - 25.35 / 24.98 dB
+     - 30.52 / 30.16 dB
+     - 19.47 / 19.06 dB
    * - Parameters: F_POLE, F0, Q
-     - @M_TT_P1@
-     - @M_SS_P1@
-     - @M_FF_P1@
+     - 2.05 MHz, 1.82 MHz, 1.07
+     - 1.71 MHz, 1.48 MHz, 1.07
+     - 2.53 MHz, 2.30 MHz, 1.08
    * - Parameters: Gm at 30 dB, RT, I_UNIT
-     - @M_TT_P2@
-     - @M_SS_P2@
-     - @M_FF_P2@
+     - 1.568 mS, 19.78 kOhm, 424 nA
+     - 1.390 mS, 21.72 kOhm, 305 nA
+     - 1.763 mS, 17.54 kOhm, 559 nA
    * - Calibration sweep: 45 offsets, failures, worst residual
-     - @M_TT_SW@
-     - @M_SS_SW@
-     - @M_FF_SW@
+     - 0 failures, 270 uV
+     - 0 failures, 220 uV
+     - 0 failures, 317 uV
 
 The sweep runs lofcal_ctrl on the model with the channel's own offset at 45
 values from 1.25 times the DAC's range below zero to 1.25 times above it. Every
@@ -429,8 +429,10 @@ calibration inside the range must end within half a code step (one unit,
 input-referred), every one past it on the end code of its side, and all within
 20 us. The worst residual equals half a code step because the swept offset of
 zero leaves exactly one unit. The model places the -3 dB point 0.4 to 0.5 %
-low and the attenuation at 5 MHz 0.4 dB high, because it leaves out the
-op-amps' own poles.
+low and the attenuation at 5 MHz 0.4 dB high. It takes the front end as one
+pole and the biquad as an ideal second-order section, each fitted at DC and at
+one frequency, so the difference lies in the response away from those
+points.
 
 Calibration logic
 -----------------
@@ -438,8 +440,8 @@ Calibration logic
 lofcal_ctrl passes the kit's stock OpenROAD flow on sky130hd (``flow`` bench,
 ``flow/run.sh``) with the slow and fast Liberty corners and a 5 % derate. It
 routes with no DRC or antenna violation in a 90 x 90 um die (1657 um2 of cells,
-35 % of the core). The worst slack is @SLACK_SLOW@ ns at the slow corner and
-@SLACK_FAST@ ns at the fast corner. Both are removal checks of the reset
+35 % of the core). The worst slack is 0.31 ns at the slow corner and
+0.10 ns at the fast corner. Both are removal checks of the reset
 flops, which behave like hold checks. Setup paths inside the clock have about
 97 ns to spare against the 400 ns given to the analog side on each port. Its
 self-checking testbench around the model (``logic`` bench, 26 checks) and the

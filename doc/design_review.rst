@@ -226,7 +226,8 @@ faults), each finding with its failing case.
        ``gain_step_1``, 10.60 dB at tt) and ``fault_degeneration_half_model``
        (fails own row ``model_step_1``), one patch in both views, rebuilt
        with ``make layout`` before the run. LVS still matches under it, so
-       the row and not LVS catches it.
+       the row and not LVS catches it. Under it the model's 18 dB setting
+       reads 19.75 dB at tt against 17.83 dB without it.
    * - R19
      - An offset sweep through the model on typed-in parameters goes stale
        after any change to the circuits.

@@ -30,10 +30,11 @@ are plain ngspice decks (`benches/`).
 
 ## Results
 
-The figures below come from `signoff run signoff/lofcal_baseband.toml` on this
-commit's design. Every bench that contains the A1 core (`channel`,
-`channel_offset`, `channel_gain18`, `ac`, `noise`, `stability`, `startup`,
-`drift`) simulates its extracted layout with the other blocks as schematics;
+The figures below come from `signoff run signoff/lofcal_baseband.toml` in
+`.ci/run` on a clean clone of this design, which ended in `SIGNOFF PASS`.
+Every bench that contains the A1 core (`channel`, `channel_offset`,
+`channel_gain18`, `ac`, `noise`, `stability`, `startup`, `drift`, `model`)
+simulates its extracted layout with the other blocks as schematics;
 that is "extracted core" in the Source column. The block benches (`bias`,
 `opamp`, `dac`, `comparator`, `switch_drive`, `cosim`) run schematics alone.
 "Corners" means tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
@@ -46,14 +47,14 @@ fixed-seed samples at tt.
 | Residual with -20 mV applied | within +-1000 uV | -167 uV | | | channel_offset | extracted core |
 | Residual with -10 / +10 mV applied | within +-1000 uV | | -162 to 162 uV | | channel_offset | extracted core |
 | Residual with -24 mV applied, ss_cold | within +-1000 uV | | -221 uV | | channel_offset | extracted core |
-| Output step at the gain changes | at most 10 mV | 0.44 mV | 0.36 to 0.52 mV | 0.42 to 0.46 mV | channel | extracted core |
+| Output step at the gain changes | at most 10 mV | 0.44 mV | 0.36 to 0.53 mV | 0.42 to 0.46 mV | channel | extracted core |
 | Output step, 18 dB requested from enable | at most 10 mV | 0.064 mV | 0.064 to 0.070 mV | | channel_gain18 | extracted core |
 | Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.69 to 12.15 dB | ac | extracted core |
 | Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.86 to 12.05 dB | ac | extracted core |
 | DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.2 to 31.0 | | ac | extracted core |
 | Attenuation at 5 MHz | at least 15 dB | 25.0 dB | 19.1 to 30.2 dB | | ac | extracted core |
 | Input-referred noise, 10 kHz to 1.92 MHz | at most 30 uVrms | 20.4 uVrms | 20.0 to 20.4 uVrms | | noise | extracted core |
-| Calibration time from enable | at most 20 us | 17.3 us | 17.3 us | | channel | extracted core |
+| Calibration time from enable | at most 20 us | 18.3 us | 18.3 us | | channel | extracted core |
 | Power after calibration | at most 7 mW | 3.21 mW | | | channel | extracted core |
 | Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 100 / 95 deg | 96 / 90 deg worst | | stability | extracted core |
 | Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 40.9 / 48.8 | 35.7 to 51.0 | | stability | extracted core |
@@ -73,13 +74,13 @@ The real-number model, the logic and its flow are judged in the same run:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Model gain at 30 dB against the transistors | at most 0.5 dB | @M_TT_ERR@ dB | @M_SS_ERR@ dB | @M_FF_ERR@ dB | model | model and extracted core |
-| Model calibration sweep, failures of 45 offsets | 0 (own row) | @M_TT_F@ | @M_SS_F@ | @M_FF_F@ | model | model with lofcal_ctrl |
-| Model calibration sweep, worst residual | within +-1000 uV (own row) | @M_TT_R@ uV | @M_SS_R@ uV | @M_FF_R@ uV | model | model with lofcal_ctrl |
-| Logic testbench failures, 26 checks | 0 | @LOGIC_F@ | | | logic | lofcal_ctrl and the model, Icarus |
-| Outputs unknown in the reset test | 0 | @LOGIC_R@ | | | logic | lofcal_ctrl, Icarus |
-| Routed slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | @SLACK_SLOW@ / @SLACK_FAST@ ns | | | flow | stock OpenROAD flow |
-| Routing DRC and antenna violations | 0 | @FLOW_V@ | | | flow | stock OpenROAD flow |
+| Model gain at 30 dB against the transistors | at most 0.5 dB | 0.001 dB | 0.001 dB | 0.003 dB | model | model and extracted core |
+| Model calibration sweep, failures of 45 offsets | 0 (own row) | 0 | 0 | 0 | model | model with lofcal_ctrl |
+| Model calibration sweep, worst residual | within +-1000 uV (own row) | 270 uV | 220 uV | 317 uV | model | model with lofcal_ctrl |
+| Logic testbench failures, 26 checks | 0 | 0 | | | logic | lofcal_ctrl and the model, Icarus |
+| Outputs unknown in the reset test | 0 | 0 | | | logic | lofcal_ctrl, Icarus |
+| Routed slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.31 / 0.10 ns | | | flow | stock OpenROAD flow |
+| Routing DRC and antenna violations | 0 | 0 | | | flow | stock OpenROAD flow |
 
 The model takes every parameter from block simulations that its bench runs at
 the same corner: A1's Gm at the three settings with its own bias and load, the
@@ -145,6 +146,8 @@ extracted core (the channel's transient benches were not run there): both
 gain steps lie between 11.83 and 12.23 dB and the attenuation at 5 MHz is at least 17.0 dB.
 One own row is still missed there and stands in `signoff/pending`: gm*R_B
 reads 1.377 at ff_cold_1v98_rchigh against the plan's budget of at most 1.365.
+Three recorded attempts (its `out_of_reach` list) did not close it, so that
+configuration ends in `SIGNOFF OPEN`.
 
 ## Use
 
