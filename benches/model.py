@@ -218,7 +218,7 @@ def parameter_file(parameters):
 
 def gain_figures(log):
     """Gains at the three settings, and the -3 dB frequency and attenuation at 5 MHz at max gain."""
-    found = echoed_plain(log, ("gain_max", "gain_mid", "gain_min"))
+    found = echoed(log, "gain", ("max", "mid", "min"))
     if "end" not in log.split():
         raise BadData("the gain testbench did not finish")
     response = []
@@ -233,7 +233,7 @@ def gain_figures(log):
                 raise BadData(f"garbled line: {line!r}")
     if len(response) < 2:
         raise BadData("the gain testbench printed no response")
-    gains = [found[name] for name in ("gain_max", "gain_mid", "gain_min")]
+    gains = [found[name] for name in ("max", "mid", "min")]
     if min(gains) <= 0:
         raise BadData(f"a gain is not positive: {gains}")
     reference = gains[0]
@@ -244,21 +244,6 @@ def gain_figures(log):
         "f3db": frequency_at(response, reference / math.sqrt(2)),
         "atten_5mhz_db": 20 * math.log10(reference / gain_at(response, 5e6)),
     }
-
-
-def echoed_plain(log, names):
-    found = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match[1] in names:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise BadData(f"garbled line: {line!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BadData(f"no {', '.join(missing)} in the log")
-    return found
 
 
 def frequency_at(response, level):

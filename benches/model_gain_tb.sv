@@ -76,13 +76,13 @@ module model_gain_tb;
 
     // three settings
     dc_gain(gain);
-    $display("gain_max = %.9e", gain);
+    $display("gain max = %.9e", gain);
     sel12 = 1'b0;
     dc_gain(gain);
-    $display("gain_mid = %.9e", gain);
+    $display("gain mid = %.9e", gain);
     sel3 = 1'b0;
     dc_gain(gain);
-    $display("gain_min = %.9e", gain);
+    $display("gain min = %.9e", gain);
 
     // response at max gain, 0.2 to 10 MHz in 40 steps a decade
     sel12 = 1'b1;

@@ -81,7 +81,7 @@ def test_frequency_at_without_a_fall_fails():
 
 
 def test_gain_figures_known_answer():
-    log = "gain_max = 31.6\ngain_mid = 7.9\ngain_min = 1.99\nresponse 1e6 31.6\nresponse 4e6 15.8\n" \
+    log = "gain max = 31.6\ngain mid = 7.9\ngain min = 1.99\nresponse 1e6 31.6\nresponse 4e6 15.8\n" \
           "response 8e6 3.16\nend\n"
     figures = model.gain_figures(log)
     assert figures["gain_max_db"] == pytest.approx(29.993, abs=1e-3)
@@ -91,12 +91,12 @@ def test_gain_figures_known_answer():
 
 def test_gain_figures_unfinished_run_fails():
     with pytest.raises(measure.BadData):
-        model.gain_figures("gain_max = 31.6\ngain_mid = 7.9\ngain_min = 1.99\nresponse 1e6 31.6\nresponse 4e6 15\n")
+        model.gain_figures("gain max = 31.6\ngain mid = 7.9\ngain min = 1.99\nresponse 1e6 31.6\nresponse 4e6 15\n")
 
 
 def test_gain_figures_garbled_response_fails():
     with pytest.raises(measure.BadData):
-        model.gain_figures("gain_max = 31.6\ngain_mid = 7.9\ngain_min = 1.99\nresponse 1e6 x\nend\n")
+        model.gain_figures("gain max = 31.6\ngain mid = 7.9\ngain min = 1.99\nresponse 1e6 x\nend\n")
 
 
 # calibration sweep
