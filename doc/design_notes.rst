@@ -382,7 +382,7 @@ the machine had also slowed. The channel benches' transient now caps its
 internal step at 20 ns rather than at the 5 ns print step, because the output
 is filtered near 2 MHz. At tt, ss_cold and ff_hot every channel figure agrees
 with the 5 ns runs exactly or within 0.4 % (the output step), and a channel
-run at tt takes 1 min 36 s. The model bench runs its block simulations and the
+run at tt takes 1 min 36 s. ``.ci/run`` on a clean clone then took 20 min 5 s. The model bench runs its block simulations and the
 transistor channel as two decks with one A1 core each, because ngspice's
 set-up time grew from 12 s for one extracted core to 150 s for three in one
 deck.
