@@ -38,13 +38,25 @@ def at_frequency(frequencies, values, target):
             return v0 + (v1 - v0) * math.log(target / f0) / math.log(f1 / f0)
 
 
-def gain_curves(folder):
-    """(corner, setting) to (frequencies, gain in dB), from one folder per corner."""
-    curves = {}
+def corner_runs(folder):
+    """(corner, run folder) for each corner, every folder present."""
     for corner in CORNERS:
         run = Path(folder) / corner
         if not run.is_dir():
             raise BadData(f"{run}: no such run folder")
+        yield corner, run
+
+
+def mark_band_edge(axes):
+    axes.axvline(BAND_EDGE, color="0.5", linewidth=0.8)
+    axes.annotate("1.92 MHz", (BAND_EDGE, 0.02), xycoords=("data", "axes fraction"), xytext=(-4, 0),
+                  textcoords="offset points", ha="right", fontsize=8, color="0.3")
+
+
+def gain_curves(folder):
+    """(corner, setting) to (frequencies, gain in dB), from one folder per corner."""
+    curves = {}
+    for corner, run in corner_runs(folder):
         for setting in SETTINGS:
             path = run / f"gain_{setting}.data"
             table = read_table(path)
@@ -66,9 +78,7 @@ def plot(curves, target):
         axes.semilogx(frequencies, gains, color=SETTINGS[setting], linestyle=CORNERS[corner], linewidth=1.1)
         axes.plot(BAND_EDGE, at_frequency(frequencies, gains, BAND_EDGE), "o", color=SETTINGS[setting], markersize=3.5)
 
-    axes.axvline(BAND_EDGE, color="0.5", linewidth=0.8)
-    axes.annotate("1.92 MHz", (BAND_EDGE, 0.02), xycoords=("data", "axes fraction"), xytext=(-4, 0),
-                  textcoords="offset points", ha="right", fontsize=8, color="0.3")
+    mark_band_edge(axes)
     axes.set_xlim(10e3, 10e6)
     axes.set_xlabel("frequency / Hz")
     axes.set_ylabel("differential gain / dB")

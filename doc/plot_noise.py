@@ -15,16 +15,13 @@ from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import BadData, read_table  # noqa: E402
-from plot_gain import BAND_EDGE, CORNERS, sweep  # noqa: E402
+from plot_gain import CORNERS, corner_runs, mark_band_edge, sweep  # noqa: E402
 
 
 def noise_curves(folder):
     """Corner to (frequencies, input-referred density in nV/rtHz)."""
     curves = {}
-    for corner in CORNERS:
-        run = Path(folder) / corner
-        if not run.is_dir():
-            raise BadData(f"{run}: no such run folder")
+    for corner, run in corner_runs(folder):
         path = run / "inoise.data"
         table = read_table(path)
         try:
@@ -42,9 +39,7 @@ def plot(curves, target):
     for corner, (frequencies, density) in curves.items():
         axes.loglog(frequencies, density, color="C0", linestyle=CORNERS[corner], linewidth=1.1, label=corner)
 
-    axes.axvline(BAND_EDGE, color="0.5", linewidth=0.8)
-    axes.annotate("1.92 MHz", (BAND_EDGE, 0.02), xycoords=("data", "axes fraction"), xytext=(-4, 0),
-                  textcoords="offset points", ha="right", fontsize=8, color="0.3")
+    mark_band_edge(axes)
     axes.set_xlim(10e3, 10e6)
     axes.set_xlabel("frequency / Hz")
     axes.set_ylabel("input-referred noise / nV/rtHz")
