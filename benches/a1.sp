@@ -1,6 +1,8 @@
 A1 transconductance at the three gain settings
 * The core's own bias and load, also where the core is judged alone
 .include ../spice/lofcal_bias.sp
+.include ../spice/a1_sink.sp
+.include ../spice/a1_cmfb.sp
 .include ../spice/a1_load.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

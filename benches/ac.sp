@@ -1,4 +1,5 @@
 channel gain, gain steps and attenuation at 5 MHz
+.include levels.sp
 .include frame_static.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -9,6 +9,7 @@ iib1 ib1 0 {iref}
 iib2 ib2 0 {iref}
 
 * DUT: biquad, A1 output (100k and 5p per side) and the output load
+.include spice/opamp_fd.sp
 .include spice/tow_thomas.sp
 xdut vdd 0 ib1 ib2 vcm sp sn outp outn tow_thomas
 ra1p sp vcm 100k

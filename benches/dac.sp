@@ -1,21 +1,23 @@
 trim DAC currents
 
-* reference scaled with the corner, read from the supply (0.78 at ss_cold, 1.3 at ff_hot)
-.param iref={vdd < 1.7 ? 7.8u : (vdd > 1.9 ? 13u : 10u)}
-.param code=64 calon=0
-
+* bias from lofcal_bias, its other outputs on diode loads
+.include ../spice/lofcal_bias.sp
 vs vdd 0 {vdd}
-iref vdd ib {iref}
+ven en 0 {vdd}
+xbias vdd 0 en vbp ib_op1 ib_op2 ib_cm ib lofcal_bias
+xl1 ib_op1 ib_op1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl2 ib_op2 ib_op2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl3 ib_cm ib_cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
-* code bits, d6 is the MSB
-vd0 d0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vd1 d1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vd2 d2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vd3 d3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vd4 d4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vd5 d5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-vd6 d6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
-vcal cal 0 {vdd*calon}
+* code bits (d6 is the MSB) and cal, static sources that the control block alters
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 0
+vcal cal 0 0
 
 * summing nodes held at 0.5 V, sink currents read in the zero-volt sources
 vcm cm 0 0.5
@@ -25,47 +27,65 @@ vmn cm outn 0
 xdut vdd 0 ib d0 d1 d2 d3 d4 d5 d6 cal outp outn trim_dac
 
 .control
-* codes 0, 127, 63, 64, then 64 with the rounding unit on
-alterparam code=0
-reset
+* Codes 0, 127, 63, 64, then 64 with the rounding unit on, and 127 with the
+* summing nodes 0.1 V low for headroom. Each code is set by altering the
+* static bit sources, so the deck is expanded once.
 op
+let supply = v(vdd)
+set supply = "$&supply"
 let tmp = i(vmp)
 set ip0 = "$&tmp"
 let tmp = i(vmn)
 set in0 = "$&tmp"
-alterparam code=127
-reset
+
+alter vd0 dc = $supply
+alter vd1 dc = $supply
+alter vd2 dc = $supply
+alter vd3 dc = $supply
+alter vd4 dc = $supply
+alter vd5 dc = $supply
+alter vd6 dc = $supply
 op
 let tmp = i(vmp)
 set ip127 = "$&tmp"
 let tmp = i(vmn)
 set in127 = "$&tmp"
-alterparam code=63
-reset
+
+alter vd6 dc = 0
 op
 let tmp = i(vmp)
 set ip63 = "$&tmp"
 let tmp = i(vmn)
 set in63 = "$&tmp"
-alterparam code=64
-reset
+
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+alter vd4 dc = 0
+alter vd5 dc = 0
+alter vd6 dc = $supply
 op
 let tmp = i(vmp)
 set ip64 = "$&tmp"
 let tmp = i(vmn)
 set in64 = "$&tmp"
-alterparam calon=1
-reset
+
+alter vcal dc = $supply
 op
 let tmp = i(vmp)
 set ipc = "$&tmp"
 let tmp = i(vmn)
 set inc = "$&tmp"
-* summing nodes 0.1 V low at full scale, for headroom
-alterparam calon=0
-alterparam code=127
-reset
-alter vcm 0.4
+
+alter vcal dc = 0
+alter vd0 dc = $supply
+alter vd1 dc = $supply
+alter vd2 dc = $supply
+alter vd3 dc = $supply
+alter vd4 dc = $supply
+alter vd5 dc = $supply
+alter vcm dc = 0.4
 op
 let tmp = i(vmp)
 set iplow = "$&tmp"

@@ -1,4 +1,5 @@
 channel operating point
+.include probed.sp
 .include frame_static.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -11,8 +12,8 @@ let o1_cm = (v(xchan.xtt.o1p) + v(xchan.xtt.o1n))/2
 let out_cm = (v(outp) + v(outn))/2
 let out_dm_mv = (v(outp) - v(outn))*1e3
 let load_b = v(xchan.xload.b)
-let load_a = v(xchan.xload.a)
-let load_t = v(xchan.xload.t)
+let load_a = v(xchan.xload.xcmfb.a)
+let load_t = v(xchan.xload.xcmfb.t)
 let vbp = v(xchan.vbp)
 let s12 = v(xchan.xa1.s12)
 let idd_ma = -i(vdd)*1e3

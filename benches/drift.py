@@ -15,6 +15,7 @@ SPAN = 2e-3  # the dc sweep of vd, -1 mV to +1 mV
 DECK = """trim drift
 .include {header}
 .include {netlist}
+.include {root}/benches/levels.sp
 .include {root}/benches/frame_static.sp
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}

@@ -1,6 +1,5 @@
 * bench frame: the channel run by its logic, zero input through 200 Ohm, 1 pF loads
-.include ../spice/tow_thomas.sp
-.include ../spice/lofcal_channel.sp
+.include levels.sp
 .include logic.sp
 .param vos=0
 * the comparator's last decisions need a tight tolerance

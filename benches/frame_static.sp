@@ -1,6 +1,4 @@
-* bench frame: 200 Ohm sources, 1 pF loads and static logic levels (supply and en are the deck's)
-.include ../spice/tow_thomas.sp
-.include ../spice/lofcal_channel.sp
+* bench frame: 200 Ohm sources, 1 pF loads and static logic levels (supply, en and the levels are the deck's)
 .param vos=0 code=64 cal=0 s12=1 s3=1 clk=0
 
 vcm vcm 0 0.5

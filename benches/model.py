@@ -20,6 +20,7 @@ DONE_LIMIT_NS = 20000.0
 BLOCK_DECK = """A1, pole and DAC unit for the channel model
 .include {header}
 .include {netlist}
+.include {root}/spice/a1_load.sp
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vcm vcm 0 0.5
@@ -106,6 +107,7 @@ echo "block gm_min = $&gm"
 CHANNEL_DECK = """transistor channel and its biquad in place
 .include {header}
 .include {netlist}
+.include {root}/benches/probed.sp
 .include {root}/benches/frame_static.sp
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}

@@ -1,4 +1,5 @@
 input-referred noise at max gain, 10 kHz to 1.92 MHz
+.include levels.sp
 .include frame_static.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -1,11 +1,14 @@
 opamp_fd alone, open loop with the load of the first integrator
 
-* reference current follows the lofcal_bias spread over the corners
-.param iref = {vdd < 1.7 ? 7.8u : (vdd > 1.9 ? 13u : 10u)}
-
+* bias from lofcal_bias, its other outputs on diode loads
+.include ../spice/lofcal_bias.sp
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 vcm vcm 0 0.5
-iib ib 0 {iref}
+xbias vdd 0 en vbp ib ib_op2 ib_cm ib_dac lofcal_bias
+xl2 ib_op2 ib_op2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl3 ib_cm ib_cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xl4 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unity-gain DC feedback through 1 MH, AC drive on top of it
 lfbp outn fbp 1e6
@@ -38,12 +41,15 @@ cwop outp 0 10f
 cwon outn 0 10f
 cwcm vcm 0 50f
 
-xop vdd 0 ib vcm inp inn outp outn opamp_fd
+.include ../spice/opamp_fd.sp
+* the op-amp on a supply of its own, so its current reads apart from the bias
+vopamp vdda 0 {vdd}
+xop vdda 0 ib vcm inp inn outp outn opamp_fd
 
 .control
-save vdd#branch outp outn inp inn
+save vopamp#branch outp outn inp inn
 op
-let opamp_idd_ua = -vdd#branch * 1e6
+let opamp_idd_ua = -vopamp#branch * 1e6
 let opamp_vocm = (v(outp) + v(outn)) / 2
 print opamp_idd_ua opamp_vocm
 

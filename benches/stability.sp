@@ -1,4 +1,5 @@
 loop stability in place, Tian's double injection at zero-volt probes
+.include probed.sp
 .include frame_static.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -1,4 +1,5 @@
 bias start-up: supply ramp with en high, then en low and high
+.include levels.sp
 .include frame_static.sp
 
 * supply and en ramp together from 1 us; en low from 20 to 30 us

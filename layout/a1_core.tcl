@@ -6,47 +6,11 @@ drc off
 units internal
 snap internal
 
-# ---------------------------------------------------------------------------
-# Painting helpers (um)
+source [file join [file dirname [info script]] paint.tcl]
 
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-# Tracks: ::track(net|y) holds the x of each via1 onto the metal2 track of
-# net at height y; ::reach(net|y) more x that the track must reach.
-array set track {}
+# ::reach(net|y) more x that a track must reach, ::bus(net) the x of its metal3 buses
 array set reach {}
 array set bus {}
-
-proc via1 {net x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    lappend ::track($net|$y) $x
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# A tap: contact region x0 y0 x1 y1 (0.17 across), kind n (well) or p
-# (substrate), with metal1 over it unless metal is 0 (then li alone, which
-# gate stubs may cross).
-proc tap {kind x0 y0 x1 y1 {metal 1}} {
-    rect ${kind}sd [expr {$x0 - 0.12}] [expr {$y0 - 0.12}] [expr {$x1 + 0.12}] [expr {$y1 + 0.12}]
-    rect ${kind}sc $x0 $y0 $x1 $y1
-    rect li [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]
-    if {$metal} {
-        rect mcon $x0 $y0 $x1 $y1
-        rect m1 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-    }
-}
 
 # Wide rows need well taps within 15 um of every p diffusion: an li-only tap
 # strip along the channel at height y, joined to tap columns at +-x that run
@@ -69,26 +33,7 @@ proc tapcol {kind x yc h net} {
 }
 
 # ---------------------------------------------------------------------------
-# Device cells, each drawn once by the kit's generator at its origin (the
-# generators always draw there). ::dev(cell) holds the fingers, the strip
-# pitch, the bottom and top of the gate bar and its half width.
-
-array set dev {}
-
-proc mos {name model w l nf params barlo barhi barhw} {
-    load $name -silent
-    box values 0 0 0 0
-    set p [sky130::sky130_fd_pr__${model}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    foreach {key value} $params { dict set p $key $value }
-    sky130::sky130_fd_pr__${model}_draw $p
-    # metal1 bar over the top gate contacts
-    rect m1 -$barhw $barlo $barhw $barhi
-    set ::dev($name) [list $nf [expr {$l + 0.29}] $barlo $barhi $barhw]
-}
+# Device cells
 
 # pair unit: 8 fingers of 8 um; half unit: 4 fingers; tail: 4 fingers of L = 4 um
 mos a1_unit pfet_01v8_lvt 8 1 8 {} 4.205 4.435 4.995
@@ -396,10 +341,6 @@ foreach key [array names span] {
 # ---------------------------------------------------------------------------
 # Ports
 
-proc port {name layer x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name center $layer
-}
 foreach net {outp outn inp inn vbp vdd} {
     set x [lindex $bus($net) 0]
     port $net m3 $x [lindex [lsort -real $span($net|$x)] 0]
@@ -410,8 +351,5 @@ foreach net {vcm ser12 shu12 ser3 shu3} {
 }
 port vss m1 -$xring [expr {$ytop / 2.0}]
 
-select top cell
-set bb [box values]   ;# in internal units of 5 nm
-puts [format "a1_core: %.2f x %.2f um" [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005}] [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]]
-gds write $out/a1_core.gds
+finish a1_core $out
 quit -noprompt

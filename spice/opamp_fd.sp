@@ -1,50 +1,8 @@
-* Fully differential two-stage Miller op-amp with CMFB to vcm
+* Fully differential op-amp: main amplifier and its CMFB amplifier
 .subckt opamp_fd vdd vss ib vcm inp inn outp outn
+xmain vdd vss ib vcmfb inp inn outp outn opamp_main
+xcmfb vdd vss ib vcm outp outn vcmfb opamp_cmfb
 
-* bias mirror
-xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 0.83 uA/um keeps every mirror Vdsat near 0.15 V at ss_cold
-xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=1 nf=28 ad=24.36 as=26.1 pd=176.12 ps=188.7 $ 140 uA
-xmlp drvp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=264 l=1 nf=44 ad=38.28 as=40.02 pd=276.76 ps=289.34 $ about 240 uA
-xmln drvn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=264 l=1 nf=44 ad=38.28 as=40.02 pd=276.76 ps=289.34 $ about 240 uA
-
-* input pair
-xm1 x1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ well tied to source
-xm2 x2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-
-* first-stage loads
-* The loads are all CMFB-driven and a small pull-up feeds each first-stage output, so an
-* input pair driven off lets x1 and x2 rise and the outputs are pulled low, never latched high.
-xm3 x1 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ 4x the CMFB diode, long for flicker
-xm4 x2 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xmup1 x1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA pull-up
-xmup2 x2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-
-* output stage
-xm6p drvp x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xm6n drvn x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-
-* Miller compensation
-xrzp x1 zp vss sky130_fd_pr__res_high_po_1p41 l=3.54 $ about 1 kOhm, zero into the left half-plane
-xrzn x2 zn vss sky130_fd_pr__res_high_po_1p41 l=3.54
-xccp zp drvp sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0 $ 1.2 pF
-xccn zn drvn sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0
-
-* CM loop probes, 0 V and 0 AC. The stability bench alters their acmag to break the CMFB loop,
-* which senses at the pins and so is not broken by probes outside the op-amp.
-vprobep outp drvp 0
-vproben outn drvn 0
-
-* CMFB
-xta1 sa1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xta2 sa2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xtb1 sb1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xtb2 sb2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xma1 vcmfb outp sa1 sa1 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ split tails and a resistor keep the CM gain low
-xma2 vref vcm sa2 sa2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb1 vcmfb outn sb1 sb1 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb2 vref vcm sb2 sb2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrca sa1 sa2 vss sky130_fd_pr__res_high_po_1p41 l=141.5 $ about 33 kOhm
-xrcb sb1 sb2 vss sky130_fd_pr__res_high_po_1p41 l=141.5
-xmcf vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmcr vref vref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches the drain of the sensing side
+* wire load between the leaves
+cwcmfb vcmfb vss 10f
 .ends opamp_fd

@@ -1,0 +1,72 @@
+# Painting helpers shared by the layout scripts (um, at the box)
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# Tracks: ::track(net|y) collects the x of each via1 onto the metal2 track of
+# net at height y, for the script to join.
+array set track {}
+
+proc via1 {net x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    lappend ::track($net|$y) $x
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# A tap: contact region x0 y0 x1 y1 (0.17 across), kind n (well) or p
+# (substrate), with metal1 over it unless metal is 0 (then li alone, which
+# gate stubs may cross).
+proc tap {kind x0 y0 x1 y1 {metal 1}} {
+    rect ${kind}sd [expr {$x0 - 0.12}] [expr {$y0 - 0.12}] [expr {$x1 + 0.12}] [expr {$y1 + 0.12}]
+    rect ${kind}sc $x0 $y0 $x1 $y1
+    rect li [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]
+    if {$metal} {
+        rect mcon $x0 $y0 $x1 $y1
+        rect m1 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
+    }
+}
+
+# A device cell, drawn once by the kit's generator at its origin (the
+# generators always draw there), with a metal1 bar of half width barhw over
+# the top gate contacts from barlo to barhi. ::dev(cell) holds the fingers,
+# the strip pitch, the bar's bottom and top and its half width.
+array set dev {}
+
+proc mos {name model w l nf params barlo barhi barhw} {
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    foreach {key value} $params { dict set p $key $value }
+    sky130::sky130_fd_pr__${model}_draw $p
+    rect m1 -$barhw $barlo $barhw $barhi
+    set ::dev($name) [list $nf [expr {$l + 0.29}] $barlo $barhi $barhw]
+}
+
+# a port label on metal, in the top cell
+proc port {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name center $layer
+}
+
+# the top cell's size, printed for the log, then the GDS
+proc finish {cell out} {
+    select top cell
+    set bb [box values]
+    puts [format "%s: %.2f x %.2f um" $cell [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005}] [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]]
+    gds write $out/$cell.gds
+}

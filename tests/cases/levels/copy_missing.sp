@@ -1,0 +1,9 @@
+* differs from product.sp: the wire load is missing
+.subckt stage vdd vss in out
+xa vdd vss in drv amp
+xb vdd vss mid out amp
+vprobe mid drv 0
+iprobe 0 mid dc 0
+xr mid out vss sky130_fd_pr__res_high_po_1p41
++ l=10
+.ends stage
