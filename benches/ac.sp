@@ -25,16 +25,15 @@ let f3db_mhz = f3db_30/1e6
 print atten_5mhz_db f3db_mhz
 set max_gain = $curplot
 
-alterparam s12=0
-reset
+* the selects are static sources, so alter needs no reset
+alter vsel12 dc = 0
 ac dec 20 1e3 10e6
 let g = db(v(outp) - v(outn))
 meas ac g18 find g at=10e3
 wrdata gain_18.data g
 set mid_gain = $curplot
 
-alterparam s3=0
-reset
+alter vsel3 dc = 0
 ac dec 20 1e3 10e6
 let g = db(v(outp) - v(outn))
 meas ac g6 find g at=10e3

@@ -21,25 +21,31 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 
 .control
-alterparam cal=1
+* The code and cal are static sources in the frame, so the search alters them
+* and the deck is expanded once.
+option temp=27.0
+op
+let supply = v(vdd)
+set supply = "$&supply"
+alter vcal dc = $supply
+alter vb6 dc = 0
 set code = 0
-foreach bit 64 32 16 8 4 2 1
-  let trial = $code + $bit
-  set trial = "$&trial"
-  alterparam code = $trial
-  reset
-  option temp=27.0
+set index = 6
+foreach weight 64 32 16 8 4 2 1
+  alter vb$index dc = $supply
   op
   if v(outp) - v(outn) > 0
-    set code = $trial
+    let trial = $code + $weight
+    set code = "$&trial"
+  else
+    alter vb$index dc = 0
   end
+  let next = $index - 1
+  set index = "$&next"
 end
 echo "trim_code = $code"
 
-alterparam code = $code
-alterparam cal = 0
-reset
-* every reset loads the corner's temperature again, so the trim sets 27 C after each
+alter vcal dc = 0
 foreach celsius 27.0 -40.0 85.0
   option temp=$celsius
   dc vd -1e-3 1e-3 2e-3

@@ -34,8 +34,10 @@ A1 common-mode loop invisible to the stability bench
    a1_load senses and sinks at the same pins, so a probe between a1_load and
    the summing nodes separated two one-ports rather than breaking a loop, and
    Tian's method gave -58 dB everywhere. The probe now sits inside a1_load,
-   between the sink drains and the pins where the sense pair looks. The loop
-   then shows 88 degrees at 16 MHz at tt.
+   between the sink drains and the pins where the sense pair looks (since the
+   probes left the product, in the stability bench's own copy of a1_load,
+   between its leaves a1_sink and a1_cmfb). The loop then shows 88 degrees at
+   16 MHz at tt.
 
 gm*R_B following the supply
    At the crossed corner ff_cold_1v98_rchigh (fast, -40 C, 1.98 V, resistors
@@ -92,10 +94,11 @@ Flicker noise against CMFB margin
 
 CMFB loops that a probe in the level cannot break
    The op-amp's CMFB senses at its output pins, so a probe between an output
-   pin and the passives leaves the CMFB loop closed inside the op-amp. Each
-   op-amp therefore has a zero-volt probe between its output drains and its
-   pins, at 0 V and 0 AC in normal use; the stability bench raises its AC
-   magnitude. The differential loops use the probes in the tow_thomas level.
+   pin and the passives leaves the CMFB loop closed inside the op-amp. The
+   stability bench's copy of opamp_fd therefore has a zero-volt probe between
+   the main amplifier's outputs and the pins where opamp_cmfb senses, at 0 V
+   and 0 AC until the bench raises its AC magnitude. The differential loops
+   use the probes in its copy of tow_thomas.
 
 Stability bench driven by its input
    The first channel-level stability run showed op-amp 2's loop at -0.6 dB at
@@ -114,6 +117,87 @@ Crossover window moved by the corners
    is 36 to 58 over the locked corners and the crossings, and 73 to 91 with
    both Miller capacitors halved, so a window of 25 to 66 holds the design
    and fails the slip at every corner (``stability`` bench, schematic).
+
+Probes out of the product netlists
+----------------------------------
+
+Zero-volt probes and zero-amp sources used to sit inside opamp_fd, a1_load,
+tow_thomas and lofcal_channel. Before any moved, these benches named them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Probes it named
+   * - ``stability``
+     - vpr1, vpr2, ipr1, ipr2 in tow_thomas (both op-amp loops), vprobe in
+       each opamp_fd (CMFB loops), vprobe in a1_load and iprcm in
+       lofcal_channel (A1 common-mode loop)
+   * - ``model``
+     - iprcmp and iprcmn in lofcal_channel, which drive the biquad in place
+       for its transresistance, f0 and Q
+   * - ``dcop``
+     - vprobep in a1_load, for the sink current
+
+The planted fault ``fault_miller_half`` also carried the op-amp's probe lines
+in its context. The op-amp is now two leaves, opamp_main and opamp_cmfb,
+joined by the level opamp_fd, and a1_load is a1_sink and a1_cmfb joined the
+same way. Each CMFB loop therefore passes nets between leaves, and the
+probes sit at the same places as before, between the driving leaf's outputs
+and the pins where the CMFB senses. The three benches include
+``benches/probed.sp``, which holds their own copies of the four levels with
+the probes, and every other bench includes ``benches/levels.sp``.
+``tests/test_levels.py`` keeps each copy equal to its product level once its
+probes are taken out and the probed nets are joined.
+
+The margins and the model's figures before the move (the commit before it)
+and after it, A1 core extracted and everything else schematic, at each corner
+with ``signoff sim signoff/lofcal_baseband.toml BENCH --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before / after
+     - ss_cold before / after
+     - ff_hot before / after
+   * - pm_opamp1, deg
+     - 100.06 / 100.06
+     - 104.09 / 104.09
+     - 95.65 / 95.65
+   * - pm_opamp2, deg
+     - 95.39 / 95.39
+     - 100.37 / 100.37
+     - 89.75 / 89.75
+   * - pm_cmfb1, deg
+     - 67.29 / 67.00
+     - 68.51 / 68.23
+     - 65.58 / 65.33
+   * - pm_cmfb2, deg
+     - 69.33 / 69.03
+     - 71.64 / 71.35
+     - 67.69 / 67.42
+   * - pm_a1_cm, deg
+     - 87.61 / 87.52
+     - 87.05 / 86.96
+     - 91.01 / 90.92
+   * - gain_error_db (model)
+     - 0.0012 / 0.0012
+     - 0.0011 / 0.0011
+     - 0.0033 / 0.0033
+   * - Biquad f0 MHz, Q, transresistance kOhm (model)
+     - 1.820, 1.075, 19.78 / same
+     - 1.482, 1.073, 21.72 / same
+     - 2.295, 1.082, 17.54 / same
+   * - Sweep failures, worst residual uV (model)
+     - 0, 270.4 / same
+     - 0, 219.7 / same
+     - 0, 316.9 / same
+
+The differential loops and the model read exactly as before. The CMFB and A1
+common-mode margins lose 0.1 to 0.3 degrees to the 10 fF wire load that the
+level now puts on the net between its two leaves (vcmfb in opamp_fd, b in
+a1_load).
 
 Comparator and DAC
 ------------------

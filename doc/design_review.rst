@@ -6,7 +6,8 @@ readers who saw only the requirements and the plan and who worked concrete
 cases through it. Their findings are kept here with the fix that went into the
 design and the test or run that covers each one. A second reading of the plan
 added two cases (S1 and S2 below). Rows, benches and runs are named as in
-``signoff/lofcal_baseband.toml``; a check that does not exist yet says so.
+``signoff/lofcal_baseband.toml`` and the block configurations; a check that
+does not exist yet says so.
 
 First review
 ------------
@@ -36,9 +37,10 @@ First review
      - serious
      - Decision and next trial at the falling edge, then 1.5 us of settling
        before the strobes of bits 5 to 3 and 0.5 us before bits 2 to 0.
-     - ``cancel_offset`` at -10 and +10 mV at every corner and ``cal_time``.
-       The logic testbench's offset sweep through the model is not built yet
-       and is listed in ``signoff/pending``.
+     - ``cancel_offset`` at -10 and +10 mV at every corner and ``cal_time``,
+       and the offset sweep through the model with lofcal_ctrl at each
+       corner's own filter values, own rows ``model_sweep_failures`` and
+       ``model_sweep_residual`` (``model`` bench, see R19 and R20).
    * - R3
      - With R_FB and R2 both straight the biquad latches; crossing R2 instead
        flips the output sign and the search runs to an end code.
@@ -73,8 +75,10 @@ First review
        LSB.
      - moderate
      - The unit sinks from the I_p node while cal is high.
-     - ``offset_residual`` and ``cancel_offset`` rows. A logic-bench case
-       with a known answer is not built yet.
+     - ``offset_residual`` and ``cancel_offset`` rows, and the logic
+       testbench's rounding cases (``logic_bench``), whose known answers end
+       0.9 units from zero where a unit on the wrong side ends 2.9 units
+       away.
    * - R7
      - Zero-input trims land at code 64, where 64 units replace 63; a unit
        mismatch of 3 to 4 % makes that step 1 +- 0.4 LSB.
@@ -114,8 +118,9 @@ First review
      - moderate
      - en resets asynchronously and is released through two flops; en is low
        while the chip powers up.
-     - ``logic_reset``, not built yet. The ``cosim`` bench starts every run
-       from reset.
+     - ``logic_reset`` (the Icarus reset test, which fails on any unknown
+       output) and the logic testbench's checks ``reset_en_low`` and
+       ``en_toggle_reset``.
    * - R13
      - An unsynchronized gain change from 01 to 10 can pass through 00, so
        18 dB goes to 30 dB for a cycle.
@@ -281,3 +286,95 @@ the start-up, settling, timing and sequence cases through with numbers.
      - Start-up after enable is held to 2.5 us (0.12 us at worst today).
      - Own row ``startup_enable_search`` at every corner.
 
+
+Third review: past the first release
+------------------------------------
+
+With the single channel signed off and its A1 core drawn, the plan's next
+parts were read against the netlists and benches: probes out of the product
+netlists, the op-amp, comparator and DAC drawn, the I/Q pair with one bias
+and one controller, and the large-signal figures. R22, R23, R27 and R28 belong
+to the pair and the blocker work, which are not built yet; they are kept here
+so that those parts start from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - A pair run that calibrates with +10 mV at I and -10 mV at Q and then
+       changes gain moves the I output by about 238 mV at 30 to 18 dB,
+       whatever the switches do, because an input offset is amplified with
+       the gain.
+     - serious
+     - The pair's offset run reads the residuals only, and the gain steps
+       are read in a zero-input run of their own.
+     - The pair's ``iq`` and ``iq_offset`` rows at the three corners, not
+       built yet (``signoff/pending``).
+   * - R23
+     - One channel's -3 dB frequency spreads with sigma = 0.27 %, so I and Q
+       differ in phase at 1.92 MHz with sigma near 0.55 degree and the worst
+       of 20 samples sits near the 1 degree row.
+     - serious
+     - Each channel's -3 dB frequency budgeted at sigma <= 0.18 %, with area
+       spent on the biquad's passives and the op-amps' bias mirrors.
+     - The phase row of the pair's mismatch run with each channel's
+       f(-3 dB) printed beside it, not built yet (``signoff/pending``).
+   * - R24
+     - The model bench drives the biquad through zero-amp sources in
+       lofcal_channel and dcop reads a probe in a1_load, so moving the
+       probes out of the product would stop both benches.
+     - serious
+     - Every bench that named a probe was listed first (design notes,
+       "Probes out of the product netlists"). The benches that break or
+       drive a loop (``stability``, ``model``, ``dcop``) include
+       ``benches/probed.sp``, their own copies of the four levels with the
+       probes, in place of ``benches/levels.sp``.
+     - ``model_gain``, ``model_step_1`` and the sweep rows at every corner,
+       the five margin rows, and ``tests/test_levels.py``, which holds each
+       copy equal to its product level apart from its probes and fails on a
+       copy that differs in a device, a net, a port or a source value.
+   * - R25
+     - CI took 20 min with only the core extracted, ngspice's expansion of
+       the extracted netlists grows faster than their device count, and
+       every ``reset`` pays it again.
+     - serious
+     - Gains and codes are switched with ``alter`` on static sources in the
+       ``a1``, ``ac``, ``dac`` and ``drift`` benches, each drawn leaf states
+       a finger budget in its script, and every channel run's time at tt is
+       recorded before and after each extraction (design notes, "CI time
+       with the drawn leaves").
+     - The CI time of each landing on a clean clone, under 30 minutes on 8
+       cores.
+   * - R26
+     - Once the op-amp is drawn, a Miller fault patched into the schematic
+       alone reaches no bench, because every bench simulates the extracted
+       op-amp.
+     - moderate
+     - One patch halves both Miller capacitors in spice/opamp_main.sp and in
+       layout/opamp_main.tcl, and ``make layout`` rebuilds the GDS before
+       the run.
+     - The planted fault ``fault_miller_half``, which fails
+       ``opamp1_crossover`` at every corner.
+   * - R27
+     - With a 15 MHz blocker at the input, the blocker's own feed-through
+       (about 6.6 mV peak at tt, 15 mV at ff_hot) reads as a gain-change
+       step, and the series switch's turn-on is not slowed.
+     - moderate
+     - The step is the difference of twin runs with the same blocker, with
+       and without the change, and the series switch is slowed at turn-on
+       and turn-off.
+     - The blocker row and its planted fault, not built yet
+       (``signoff/pending``).
+   * - R28
+     - Verilator is two-state, so a Q search register left out of the reset
+       reads 0 in every ngspice run and no row fails.
+     - moderate
+     - The two-channel logic gets its own testbench cases, Icarus reset test
+       and flow, each as its own row.
+     - Those rows, not built yet (``signoff/pending``).
