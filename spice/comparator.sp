@@ -9,9 +9,12 @@ mclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * over some ns, which keeps kickback at the rising edge near 1 mV.
 mtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* input pair, 30 um2 each for about 2 mV offset sigma
-min1 xa inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-min2 xb inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* input pair, 30 um2 a side for about 2 mV offset sigma, each side in two
+* halves of w = 7.5 um drawn as a cross-quad
+min1a xa inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+min1b xa inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+min2a xb inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+min2b xb inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * latch; lvt pMOS so it conducts from the x nodes at ss_cold
 mlp1 outa outb xa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
