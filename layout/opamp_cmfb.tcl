@@ -1,0 +1,269 @@
+# Op-amp CMFB amplifier from the kit's device generators; writes build/layout/opamp_cmfb.gds (run from the project root)
+# finger budget: 12 transistor fingers (tails 4 and 2 dummies, sense and reference 4, diodes 2), 10 resistor segments with 2 dummies
+
+set out build/layout
+file mkdir $out
+drc off
+units internal
+snap internal
+
+source [file join [file dirname [info script]] paint.tcl]
+
+# ::bus(net) the x of its metal3 buses, ::reach(net|y) more x that a track
+# must reach, ::half(cell) how far a track may sit from a cell's centre
+array set bus {}
+array set reach {}
+array set half {}
+
+proc tapcol {kind x y0 y1 net ys} {
+    tap $kind [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    foreach y $ys { via1 $net $x $y }
+}
+
+# ---------------------------------------------------------------------------
+# Device cells
+
+mos oc_tail pfet_01v8_lvt 12 1 1 {} 6.205 6.435 0.48
+mos oc_sense pfet_01v8_lvt 8 1 1 {} 4.205 4.435 0.48
+mos oc_diode nfet_01v8 6 2 1 {} 3.16 3.39 0.98
+set half(oc_tail) 5.7
+set half(oc_sense) 3.7
+set half(oc_diode) 2.7
+
+# one segment of xrca or xrcb: a quarter of 141.5 um
+set lseg 35.375
+load oc_rseg -silent
+box values 0 0 0 0
+set p [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
+dict set p l $lseg
+dict set p guard 0
+sky130::sky130_fd_pr__res_high_po_1p41_draw $p
+
+load opamp_cmfb -silent
+box values 0 0 0 0
+
+# ---------------------------------------------------------------------------
+# Placing devices. ::sd maps each track name to its heights over the current
+# device, ::gt each gate net to its track. A track name is the net, or the
+# net with a suffix (vss.l) where two pieces of one net must stay apart.
+
+proc device {cell x y s d g {dummy 0}} {
+    lassign $::dev($cell) nf pitch barlo barhi barhw
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    if {$dummy} { set d $s }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set net [expr {$k % 2 ? $d : $s}]
+        set n 0
+        foreach ty [dict get $::sd $net] {
+            if {abs($ty - $y) <= $::half($cell)} { via1 $net $sx $ty; incr n }
+        }
+        if {$n == 0} { error "no $net track over $cell at $x $y" }
+    }
+    if {$dummy} {
+        # gate to the first strip, so every terminal is on the well's net
+        set sx [expr {$x - $nf / 2.0 * $pitch}]
+        rect m1 [expr {$sx - 0.115}] [expr {$y + $barlo - 0.3}] [expr {$x - $barhw + 0.1}] [expr {$y + $barhi}]
+    } else {
+        set gy [dict get $::gt $g]
+        rect m1 [expr {$x - 0.13}] [expr {$y + $barlo}] [expr {$x + 0.13}] $gy
+        via1 $g $x $gy
+    }
+}
+
+proc tracks {yc spec} {
+    set d {}
+    foreach {net dys} $spec {
+        foreach dy $dys { dict lappend d $net [expr {$yc + $dy}] }
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------------------
+# Heights and widths
+
+set xring 25.0
+set yr    22.5          ;# resistor arrays
+set yd    9.0           ;# diodes
+set yi    20.0          ;# sense and reference islands
+set yt    34.0          ;# tails
+
+foreach {net x} {vcmfb -9.9 sa2 -11.3 sa1 -12.7  vref 9.9 sb2 11.3 sb1 12.7} {
+    lappend bus($net) $x
+}
+
+# ---------------------------------------------------------------------------
+# Sense and reference devices, each in an n-well tied to its own source:
+# A xma1 (sense, outp), C xma2 (reference), D xmb2 (reference), B xmb1
+# (sense, outn). The n side is the mirror image of the p side, so both
+# centroids sit on the centre line. An island: source, drain, gate, and the
+# side of its well tap.
+
+set plan {A C D B}
+array set island {
+    A {sa1 vcmfb outp -1}
+    C {sa2 vref vcm -1}
+    D {sb2 vref vcm 1}
+    B {sb1 vcmfb outn 1}
+}
+set sd [tracks $yi {sa1 -3.0 sb1 -3.0 sa2 -1.0 sb2 -1.0 vcmfb 1.0 vref 3.0}]
+set gt [dict create outp [expr {$yi + 5.2}] outn [expr {$yi + 5.2}] vcm [expr {$yi + 6.0}]]
+foreach name $plan xc {-6.685 -1.87 1.87 6.685} {
+    lassign $island($name) s d g side
+    # source strip next to the tap
+    if {$side < 0} {
+        device oc_sense $xc $yi $s $d $g
+    } else {
+        device oc_sense $xc $yi $d $s $g
+    }
+    set xt [expr {$xc + $side * 1.645}]
+    tapcol n $xt [expr {$yi - 3.9}] [expr {$yi + 3.9}] $s [dict get $sd $s]
+    set x0 [expr {$side < 0 ? $xt - 0.6 : $xc - 1.17}]
+    set x1 [expr {$side < 0 ? $xc + 1.17 : $xt + 0.6}]
+    rect nwell $x0 [expr {$yi - 4.6}] $x1 [expr {$yi + 4.6}]
+}
+foreach net {outp outn} x {-15.0 15.0} { lappend reach($net|[expr {$yi + 5.2}]) $x }
+
+# ---------------------------------------------------------------------------
+# Tails, copies of the main amplifier's bias diode, in the islands' order
+# with a dummy at each end, one vdd well
+
+set sd [tracks $yt {sa1 -3.0 sb1 -3.0 sa2 -1.0 sb2 -1.0 vdd {2.0 4.5}}]
+set gt [dict create ib [expr {$yt + 7.2}]]
+set tailplan [concat x $plan x]
+for {set c 0} {$c < 6} {incr c} {
+    set x [expr {($c - 2.5) * 2.0}]
+    set name [lindex $tailplan $c]
+    if {$name eq "x"} {
+        device oc_tail $x $yt vdd vdd vdd 1
+        continue
+    }
+    set net [lindex $island($name) 0]
+    if {$x < 0} {
+        device oc_tail $x $yt vdd $net ib
+    } else {
+        device oc_tail $x $yt $net vdd ib
+    }
+}
+foreach x {-7.0 7.0} {
+    tapcol n $x [expr {$yt - 5.9}] [expr {$yt + 5.9}] vdd [dict get $sd vdd]
+}
+rect nwell -7.6 [expr {$yt - 6.7}] 7.6 [expr {$yt + 6.7}]
+
+# ---------------------------------------------------------------------------
+# Diodes, mirror images about the centre line
+
+set sd [tracks $yd {vss.l -2.0 vss.r -2.0 vcmfb 1.5 vref 1.5}]
+set gt [dict create vcmfb [expr {$yd + 4.2}] vref [expr {$yd + 4.2}]]
+device oc_diode -3.0 $yd vss.l vcmfb vcmfb
+device oc_diode 3.0 $yd vref vss.r vref
+foreach net {vss.l vss.r} x [list -$xring $xring] { via1 $net $x [expr {$yd - 2.0}] }
+
+# ---------------------------------------------------------------------------
+# xrca and xrcb: four segments each, xrca on the p side and xrcb its mirror
+# image, a dummy segment outside each. Position 0 is the dummy and 1 the
+# outer segment; both ends of a resistor leave from the bottom pads.
+
+proc rx {side p} { return [expr {$side * (14.0 + (4 - $p) * 1.89)}] }
+# the end pads' inner edges, as the generator draws them for this length
+set ptop [expr {$yr + 17.635}]
+set pbot [expr {$yr - 19.74}]
+# join the end pads (top 1, bottom 0) of positions a and b
+proc padjoin {side a b top} {
+    set y0 [expr {$top ? $::ptop : $::pbot}]
+    set xa [rx $side $a]
+    set xb [rx $side $b]
+    if {$xa > $xb} { lassign [list $xb $xa] xa xb }
+    rect m1 [expr {$xa + 0.6}] $y0 [expr {$xb - 0.6}] [expr {$y0 + 2.105}]
+}
+foreach {side outer inner} {-1 sa1 sa2  1 sb1 sb2} {
+    for {set p 0} {$p <= 4} {incr p} {
+        box values 0 0 0 0
+        getcell oc_rseg child 0 0 parent [um [rx $side $p]] [um $yr]
+    }
+    padjoin $side 1 2 1
+    padjoin $side 2 3 0
+    padjoin $side 3 4 1
+    via1 $outer [rx $side 1] [expr {$pbot + 0.6}]
+    via1 $inner [rx $side 4] [expr {$pbot + 1.5}]
+
+    # the dummy and its substrate tap, which runs down to the ring
+    set x [expr {[rx $side 0] + $side * 1.9}]
+    tap p [expr {$x - 0.085}] [expr {$yr - 19.6}] [expr {$x + 0.085}] [expr {$yr + 19.6}]
+    rect m1 [expr {$x - 0.115}] 1.0 [expr {$x + 0.115}] [expr {$yr - 19.6}]
+    foreach y0 [list $ptop $pbot] {
+        set xa [expr {$side < 0 ? $x : [rx $side 0]}]
+        set xb [expr {$side < 0 ? [rx $side 0] : $x}]
+        rect m1 $xa $y0 $xb [expr {$y0 + 2.105}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# vss ring
+
+set ytop [expr {$yr + 21.5}]
+tap p -$xring 0.915 $xring 1.085
+tap p -$xring [expr {$ytop - 0.085}] $xring [expr {$ytop + 0.085}]
+tap p [expr {-$xring - 0.085}] 1.0 [expr {-$xring + 0.085}] $ytop
+tap p [expr {$xring - 0.085}] 1.0 [expr {$xring + 0.085}] $ytop
+
+# ---------------------------------------------------------------------------
+# Metal2 tracks, via2 onto the buses, metal3 buses
+
+array set span {}
+array set extent {}
+foreach key [lsort [array names track]] {
+    lassign [split $key |] name y
+    set net [lindex [split $name .] 0]
+    set xs $track($key)
+    if {[info exists reach($key)]} { set xs [concat $xs $reach($key)] }
+    if {[info exists bus($name)]} {
+        foreach bx $bus($name) {
+            lappend xs $bx
+            via2 $bx $y
+            lappend span($name|$bx) $y
+        }
+    }
+    set xs [lsort -real $xs]
+    set x0 [expr {[lindex $xs 0] - 0.2}]
+    set x1 [expr {[lindex $xs end] + 0.2}]
+    rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    lappend extent($net) [list $x0 $x1 $y]
+}
+foreach key [array names span] {
+    lassign [split $key |] net x
+    set ys_ [lsort -real $span($key)]
+    rect m3 [expr {$x - 0.4}] [expr {[lindex $ys_ 0] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $ys_ end] + 0.4}]
+}
+
+# no two nets' tracks may meet
+set nets [array names extent]
+foreach a $nets {
+    foreach b $nets {
+        if {[string compare $a $b] >= 0} continue
+        foreach ta $extent($a) {
+            foreach tb $extent($b) {
+                lassign $ta a0 a1 ay
+                lassign $tb b0 b1 by
+                if {abs($ay - $by) < 0.54 && $a0 < $b1 + 0.14 && $b0 < $a1 + 0.14} {
+                    error "tracks of $a and $b meet at y $ay $by"
+                }
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+
+port outp m2 -15.0 [expr {$yi + 5.2}]
+port outn m2 15.0 [expr {$yi + 5.2}]
+port vcm m2 0.0 [expr {$yi + 6.0}]
+port vcmfb m3 [lindex $bus(vcmfb) 0] [expr {$yi + 1.0}]
+port ib m2 0.0 [expr {$yt + 7.2}]
+port vdd m2 0.0 [expr {$yt + 4.5}]
+port vss m1 -$xring [expr {$ytop / 2.0}]
+
+finish opamp_cmfb $out
+quit -noprompt

@@ -1,0 +1,301 @@
+# Op-amp main amplifier from the kit's device generators; writes build/layout/opamp_main.gds (run from the project root)
+# finger budget: 56 transistor fingers (mirror 36, input pair 12, loads 4, output 4, dummies among them), 2 resistors, 2 MIM
+
+set out build/layout
+file mkdir $out
+drc off
+units internal
+snap internal
+
+source [file join [file dirname [info script]] paint.tcl]
+
+# ::bus(net) the x of its metal3 buses, ::half(cell) how far a track may sit from a cell's centre
+array set bus {}
+array set half {}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# A tap column beside a device, tied to net on the listed track heights.
+proc tapcol {kind x y0 y1 net ys} {
+    tap $kind [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    foreach y $ys { via1 $net $x $y }
+}
+
+# ---------------------------------------------------------------------------
+# Device cells
+
+# unit pMOS of the mirror and the input pair, one finger of 24 um; half
+# unit for the bias diode and the pull-ups
+mos om_unit pfet_01v8_lvt 24 1 1 {} 12.205 12.435 0.48
+mos om_half pfet_01v8_lvt 12 1 1 {} 6.205 6.435 0.48
+mos om_load nfet_01v8 12 2 2 {} 6.16 6.39 2.125
+mos om_out nfet_01v8_lvt 30 0.5 2 {} 15.16 15.39 0.625
+set half(om_unit) 11.7
+set half(om_half) 5.7
+set half(om_load) 5.7
+set half(om_out) 14.7
+
+load om_rz -silent
+box values 0 0 0 0
+set p [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
+dict set p l 3.54
+dict set p guard 0
+sky130::sky130_fd_pr__res_high_po_1p41_draw $p
+
+# Miller capacitor, square; its wiring follows the side
+set wcc 22.59
+load om_cc -silent
+box values 0 0 0 0
+set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set p w $wcc
+dict set p l $wcc
+sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+
+load opamp_main -silent
+box values 0 0 0 0
+
+# ---------------------------------------------------------------------------
+# Placing devices. ::sd maps each track name to its heights over the current
+# device, ::gt each gate net to its track. A track name is the net, or the
+# net with a suffix (vss.l) where two pieces of one net must stay apart.
+
+proc device {cell x y s d g {dummy 0}} {
+    lassign $::dev($cell) nf pitch barlo barhi barhw
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    if {$dummy} { set d $s }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set net [expr {$k % 2 ? $d : $s}]
+        set n 0
+        foreach ty [dict get $::sd $net] {
+            if {abs($ty - $y) <= $::half($cell)} { via1 $net $sx $ty; incr n }
+        }
+        if {$n == 0} { error "no $net track over $cell at $x $y" }
+    }
+    if {$dummy} {
+        # gate to the first strip, so every terminal is on the well's net
+        set sx [expr {$x - $nf / 2.0 * $pitch}]
+        rect m1 [expr {$sx - 0.115}] [expr {$y + $barlo - 0.3}] [expr {$x - $barhw + 0.1}] [expr {$y + $barhi}]
+    } else {
+        set gy [dict get $::gt $g]
+        rect m1 [expr {$x - 0.13}] [expr {$y + $barlo}] [expr {$x + 0.13}] $gy
+        via1 $g $x $gy
+    }
+}
+
+proc tracks {yc spec} {
+    set d {}
+    foreach {net dys} $spec {
+        foreach dy $dys { dict lappend d $net [expr {$yc + $dy}] }
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------------------
+# Heights and widths
+
+set xring 30.5          ;# centre of the vss ring's sides
+set ycap  14.7          ;# Miller capacitors
+set yb    54.9          ;# centre of the pair rows and of the nMOS beside them
+set yp0   [expr {$yb + 14.0}]
+set yp1   [expr {$yb - 14.0}]
+set ya1   [expr {$yp0 + 30.0}]
+set ya0   [expr {$ya1 + 28.0}]
+set xcc   13.5          ;# capacitor centres
+set xout  11.0          ;# output devices
+set xtap  13.5          ;# substrate tap columns
+set xload 17.5          ;# loads and nulling resistors
+
+# metal3 buses: p side at -x, n side at +x, the tail on the centre line
+foreach {net x} {outp -22.4 x1 -24.0 ib -25.6 inp -27.2 vdd -28.8
+                 outn  22.4 x2  24.0 inn 25.6 vdd 28.8 tail 0.0} {
+    lappend bus($net) $x
+}
+
+# ---------------------------------------------------------------------------
+# Mirror: every pMOS on ib, in one vdd well. T tail (xmt, 7), P outp (xmlp,
+# 11), N outn (xmln, 11), B the diode (xmb), U and V the pull-ups (xmup1,
+# xmup2), x dummies. Each row is its own mirror image with P and N, and U
+# and V, exchanged. The diode and the centroids of T, P and N sit on the
+# centre line.
+
+set mirplan {
+    {P N T P N T N P B N P T P N T P N}
+    {U N P T P N N T P P N T N P V}
+}
+array set mirnet {T tail P outp N outn B ib U x1 V x2}
+foreach g {T P N B U V} {
+    set n 0; set sr 0; set sx 0.0
+    for {set r 0} {$r < 2} {incr r} {
+        set row [lindex $mirplan $r]
+        set len [llength $row]
+        for {set c 0} {$c < $len} {incr c} {
+            if {[lindex $row $c] eq $g} { incr n; incr sr $r; set sx [expr {$sx + $c - ($len - 1) / 2.0}] }
+        }
+    }
+    puts [format "mirror group %s (%s): %d fingers, centroid row %.2f, %.2f columns off the centre line" $g $mirnet($g) $n [expr {double($sr) / $n}] [expr {$sx / $n}]]
+}
+
+foreach yc [list $ya0 $ya1] plan $mirplan {
+    set sd [tracks $yc {vdd {-5.0 5.0} tail {-8.0 8.0} outp {-1.0 -10.5} outn {1.0 10.5} ib -3.0 x1 -3.0 x2 3.0}]
+    set gt [dict create ib [expr {$yc + 13.2}]]
+    set row [concat x $plan x]
+    set len [llength $row]
+    for {set c 0} {$c < $len} {incr c} {
+        set x [expr {($c - ($len - 1) / 2.0) * 2.0}]
+        set g [lindex $row $c]
+        switch $g {
+            x { device om_unit $x $yc vdd vdd vdd 1 }
+            B - U - V { device om_half $x $yc vdd $mirnet($g) ib }
+            default { device om_unit $x $yc vdd $mirnet($g) ib }
+        }
+    }
+}
+# well taps: columns at the ends, li strips above and below each row
+set ylo [expr {$ya1 - 13.2}]
+set yhi [expr {$ya0 + 14.8}]
+foreach x {-20.0 20.0} {
+    tapcol n $x [expr {$ylo - 0.085}] [expr {$yhi + 0.085}] vdd \
+        [list [expr {$ya1 - 5.0}] [expr {$ya1 + 5.0}] [expr {$ya0 - 5.0}] [expr {$ya0 + 5.0}]]
+}
+foreach y [list $ylo [expr {$ya1 + 14.8}] $yhi] {
+    tap n -20.0 [expr {$y - 0.085}] 20.0 [expr {$y + 0.085}] 0
+}
+rect nwell -20.6 [expr {$ylo - 0.6}] 20.6 [expr {$yhi + 0.6}]
+
+# ---------------------------------------------------------------------------
+# Input pair: cross-quad of 24 um fingers, A = xm1 (x1, inp), B = xm2 (x2,
+# inn), a dummy at each row end, one n-well tied to the tail.
+
+foreach {yc plan} [list $yp0 {A B B A} $yp1 {B A A B}] {
+    set sd [tracks $yc {tail {-8.0 8.0} x1 -4.0 x2 4.0}]
+    set gt [dict create inp [expr {$yc + 13.2}] inn [expr {$yc + 14.0}]]
+    set row [concat x $plan x]
+    for {set c 0} {$c < 6} {incr c} {
+        set x [expr {($c - 2.5) * 2.0}]
+        switch [lindex $row $c] {
+            x { device om_unit $x $yc tail tail tail 1 }
+            A { device om_unit $x $yc tail x1 inp }
+            B { device om_unit $x $yc tail x2 inn }
+        }
+    }
+}
+foreach x {-7.0 7.0} {
+    tapcol n $x [expr {$yp1 - 11.9}] [expr {$yp0 + 11.9}] tail \
+        [list [expr {$yp1 - 8.0}] [expr {$yp1 + 8.0}] [expr {$yp0 - 8.0}] [expr {$yp0 + 8.0}]]
+}
+rect nwell -7.6 [expr {$yp1 - 12.6}] 7.6 [expr {$yp0 + 12.6}]
+
+# ---------------------------------------------------------------------------
+# Output devices, loads and nulling resistors beside the pair, the n side the
+# mirror image of the p side. vcmfb crosses between the loads' gates.
+
+foreach {side first drain plate} {-1 x1 outp zp  1 x2 outn zn} {
+    set vss vss[expr {$side < 0 ? ".l" : ".r"}]
+    set sd [tracks $yb [list $vss {-12.0 6.0 12.0} $drain {-4.0 4.0} $first {10.0 -5.2}]]
+    set gt [dict create $first [expr {$yb + 15.8}] vcmfb [expr {$yb + 16.5}]]
+    device om_out [expr {$side * $xout}] $yb $vss $drain $first
+    device om_load [expr {$side * $xload}] [expr {$yb + 8.0}] $vss $first vcmfb
+    tapcol p [expr {$side * $xtap}] [expr {$yb - 15.0}] [expr {$yb + 15.0}] $vss \
+        [list [expr {$yb - 12.0}] [expr {$yb + 6.0}] [expr {$yb + 12.0}]]
+    foreach y [list [expr {$yb - 12.0}] [expr {$yb + 6.0}] [expr {$yb + 12.0}]] { via1 $vss [expr {$side * $xring}] $y }
+
+    # nulling resistor: top pad on the first-stage output, bottom pad down to
+    # the capacitor's top plate through a via stack. The stack's metal3 must
+    # keep 1.34 um from the capacitor.
+    set xr [expr {$side * $xload}]
+    set yr [expr {$yb - 8.0}]
+    box values 0 0 0 0
+    getcell om_rz child 0 0 parent [um $xr] [um $yr]
+    via1 $first $xr [expr {$yb - 5.2}]
+    set ys [expr {$ycap + 14.2}]
+    rect m1 [expr {$xr - 0.15}] [expr {$ys - 0.16}] [expr {$xr + 0.15}] [expr {$yr - 2.0}]
+    via1 $plate $xr $ys
+    via2 $xr $ys
+    via3 $xr $ys
+    rect m3 [expr {$xr - 0.3}] [expr {$ys - 0.3}] [expr {$xr + 0.3}] [expr {$ys + 0.3}]
+    rect m4 [expr {$xr - 0.3}] [expr {$ycap + $wcc / 2.0 - 1.0}] [expr {$xr + 0.3}] [expr {$ys + 0.2}]
+}
+
+# ---------------------------------------------------------------------------
+# Miller capacitors, mirror images. The output buses end on their bottom
+# plates (metal3).
+
+box values 0 0 0 0
+getcell om_cc child 0 0 parent [um -$xcc] [um $ycap]
+box values 0 0 0 0
+getcell om_cc h child 0 0 parent [um $xcc] [um $ycap]
+
+# ---------------------------------------------------------------------------
+# vss ring
+
+set ytop [expr {$yhi + 1.8}]
+tap p -$xring 0.915 $xring 1.085
+tap p -$xring [expr {$ytop - 0.085}] $xring [expr {$ytop + 0.085}]
+tap p [expr {-$xring - 0.085}] 1.0 [expr {-$xring + 0.085}] $ytop
+tap p [expr {$xring - 0.085}] 1.0 [expr {$xring + 0.085}] $ytop
+
+# ---------------------------------------------------------------------------
+# Metal2 tracks, via2 onto the buses, metal3 buses
+
+array set span {}
+array set extent {}
+foreach key [lsort [array names track]] {
+    lassign [split $key |] name y
+    set net [lindex [split $name .] 0]
+    set xs $track($key)
+    if {[info exists bus($name)]} {
+        foreach bx $bus($name) {
+            lappend xs $bx
+            via2 $bx $y
+            lappend span($name|$bx) $y
+        }
+    }
+    set xs [lsort -real $xs]
+    set x0 [expr {[lindex $xs 0] - 0.2}]
+    set x1 [expr {[lindex $xs end] + 0.2}]
+    rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    lappend extent($net) [list $x0 $x1 $y]
+}
+foreach key [array names span] {
+    lassign [split $key |] net x
+    set ys_ [lsort -real $span($key)]
+    set y0 [expr {[lindex $ys_ 0] - 0.4}]
+    if {$net in {outp outn}} { set y0 [expr {$ycap + $wcc / 2.0 - 0.5}] }
+    rect m3 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] [expr {[lindex $ys_ end] + 0.4}]
+}
+
+# no two nets' tracks may meet
+set nets [array names extent]
+foreach a $nets {
+    foreach b $nets {
+        if {[string compare $a $b] >= 0} continue
+        foreach ta $extent($a) {
+            foreach tb $extent($b) {
+                lassign $ta a0 a1 ay
+                lassign $tb b0 b1 by
+                if {abs($ay - $by) < 0.54 && $a0 < $b1 + 0.14 && $b0 < $a1 + 0.14} {
+                    error "tracks of $a and $b meet at y $ay $by"
+                }
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+
+foreach net {outp outn inp inn ib vdd} {
+    set x [lindex $bus($net) 0]
+    port $net m3 $x [lindex [lsort -real $span($net|$x)] 0]
+}
+port vcmfb m2 0.0 [expr {$yb + 16.5}]
+port vss m1 -$xring [expr {$ytop / 2.0}]
+
+finish opamp_main $out
+quit -noprompt
