@@ -272,6 +272,106 @@ Centres of pair 12 and the islands
    spacing above row a now matches the one below row b, so every group
    shares one centre.
 
+Layout of the op-amp, comparator and DAC
+----------------------------------------
+
+Crossover moved by the drawn op-amp
+   With both op-amps extracted, op-amp 1's loop in place crossed at 36.4,
+   39.0 and 31.4 times f_rc (tt, ss_cold, ff_hot) against 40.9, 43.1 and
+   35.7 on the schematic. Fitting the crossover with the Miller capacitor
+   halved gives about 0.12 pF that the drawing adds beside each 1.17 pF
+   capacitor. Under the Miller fault op-amp 1's ratio was then 66.5 at tt,
+   0.5 over its window. The capacitors are now 22.59 um square (1.04 pF),
+   which puts the loops back where the schematic had them (40.7, 43.7 and
+   35.1) with margins of 83 degrees or more for the op-amp loops and 61.6
+   degrees or more for the CMFB loops (``stability`` bench, extracted
+   leaves). Under the fault op-amp 1 reads 72.8 and 78.9 at tt and ss_cold
+   but only 62.3 at ff_hot, because the drawn share does not halve. The fault
+   is caught at ff_hot by op-amp 2's crossover (72.3, fault entry
+   ``fault_miller_half_opamp2``) and by ``pm_cmfb2`` (37.2 degrees), and the
+   miss of op-amp 1's row there stands in ``signoff/pending``.
+
+Via stack beside the Miller capacitor
+   The metal3 of the via stack that reaches the capacitor's top plate sat
+   0.6 um from its bottom plate, which Magic (capm.11) and KLayout (capm.2b)
+   refuse, and the island was under metal3's minimum area. The stack now sits
+   1.7 um away on a 0.6 um square. A via3 painted 0.28 um wide is also under
+   Magic's 0.32 um rule.
+
+Miller fault and fixed wiring
+   With the capacitor halved, wiring drawn for the full size missed both
+   plates and LVS failed under the fault. The script sizes the capacitor
+   from one variable and ends the output buses and the top-plate strap
+   relative to it, so the patch changes that variable alone.
+
+Comparator offset from the wiring
+   In the extracted comparator 0.01 fF more on xa or outa alone moves the
+   decision by 50 to 100 uV at tt, against the +-100 uV case of the
+   comparator bench. Every wire near those nodes is therefore a mirror image
+   or one of four balanced full-width crossings. Three couplings had to be
+   moved: the clock track crossed the outb load inverter's gate (130 aF) and
+   now leaves on metal3 at the bottom edge, the output buffer's q bus ran
+   beside outa (78 aF) and the buffer now sits next to the centre line, and
+   inn coupled 105 aF more than inp to the x nodes until both gate tracks got
+   vdd shields and equal stubs. outa and outb now differ by 5 aF and xa and
+   xb by 0.2 aF. The extracted comparator decides within 10 to 20 uV of zero
+   at every corner, and its delay grows from 18 to 34 ns at tt (63 ns at
+   ss_cold, against a 0.5 us read window).
+
+Wells of the generators
+   The kit's pMOS generator draws its own n-well, which reaches up to
+   0.82 um past the device. In the comparator and in the DAC's inverter row
+   it left notches against the shared well (nwell.2a, hvi.5), so the shared
+   well now covers them.
+
+DAC switch rows
+   The outn switch row is the mirror image of the outp row. Positions given as
+   signed offsets and then mirrored by sign put the outp row on the wrong side,
+   with its gate vias on other nets' strips, and LVS found vdd shorted to
+   d0 to d5. Positions are now distances from the centre line with the sign
+   set by the side. Magic also takes a dot in a cell name as a file suffix,
+   so the 0.5 um switch's cell is trim_dac_sw05.
+
+CI time with the drawn leaves
+   Each extraction was added to the channel deck in turn, and the same
+   deck at tt was run by ngspice alone, one thread each and four decks side
+   by side, with ``rusage all`` at its end:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Extracted
+        - Equations
+        - Expansion, s
+        - Transient load, s
+        - Whole run, s
+      * - A1 core
+        - 4619
+        - 13.1
+        - 53.1
+        - 94.5
+      * - core and DAC
+        - 4933
+        - 20.0
+        - 60.4
+        - 117.9
+      * - core, DAC and comparator
+        - 4963
+        - 20.3
+        - 59.9
+        - 113.1
+      * - core, DAC, comparator and both op-amps
+        - 5427
+        - 22.7
+        - 68.3
+        - 128.9
+
+   Run two at a time, the core-only and core-and-DAC decks took 107.8 and
+   109.6 s, so the machine's load moves these times by about 10 %. The DAC
+   brings 241 devices (58 of them its dummy ring), the comparator 33 and the
+   op-amp 82 a copy. The whole channel run at tt therefore grows by about a
+   third, most of it in the op-amps' extra fingers and wiring nodes.
+
 Logic
 -----
 

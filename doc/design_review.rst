@@ -84,13 +84,16 @@ First review
        mismatch of 3 to 4 % makes that step 1 +- 0.4 LSB.
      - moderate
      - Unit sources of 16 um2 each, weights by counted instances.
-     - Own row ``dac_mid_step`` (20 mismatch samples) and
-       ``offset_residual_mc``.
+     - Own row ``dac_mid_step`` (20 mismatch samples), the drawn DAC's row
+       ``dac_mid_step`` in ``signoff/trim_dac.toml`` at every corner on its
+       extraction, and ``offset_residual_mc``.
    * - R8
      - An 8 um2 lvt comparator input gives about 7 mV of offset.
      - moderate
-     - Input devices of 30 um2 each.
-     - ``offset_residual_mc``.
+     - Input devices of 30 um2 each, drawn as a cross-quad.
+     - ``offset_residual_mc``, and the drawn comparator's row
+       ``comparator_decisions`` (+-100 uV, +-1 mV and +-0.5 V) in
+       ``signoff/comparator.toml`` at every corner on its extraction.
    * - R9
      - I_DAC/Gm moves with temperature and process, so the range is narrow at
        ss_cold and the LSB wide at ff_hot.
@@ -219,8 +222,7 @@ faults), each finding with its failing case.
        of the same corner, is held between 25 (the biquad's Q) and 66 (the
        second pole and the noise bandwidth).
      - Own rows ``opamp1_crossover`` and ``opamp2_crossover`` and the planted
-       fault ``fault_miller_half``, which fails ``opamp1_crossover`` at every
-       corner.
+       fault ``fault_miller_half`` (see R26 for the drawn op-amp).
    * - R18
      - A degeneration fault planted in the schematic alone moves nothing once
        the channel simulates the extracted core, and one planted in the
@@ -360,7 +362,12 @@ so that those parts start from them.
        layout/opamp_main.tcl, and ``make layout`` rebuilds the GDS before
        the run.
      - The planted fault ``fault_miller_half``, which fails
-       ``opamp1_crossover`` at every corner.
+       ``opamp1_crossover`` at tt and ss_cold, and the same patch as
+       ``fault_miller_half_opamp2``, which fails ``opamp2_crossover`` at
+       every corner. At ff_hot op-amp 1's crossover under the fault reads
+       62.3, inside its window, because the 0.12 pF that the drawing adds
+       beside each capacitor does not halve; that miss stands in
+       ``signoff/pending``.
    * - R27
      - With a 15 MHz blocker at the input, the blocker's own feed-through
        (about 6.6 mV peak at tt, 15 mV at ff_hot) reads as a gain-change

@@ -1,4 +1,4 @@
-# Generates the PNG of the A1 core (doc/a1_core_layout.png) from build/layout/a1_core.gds with KLayout in batch.
+# Plots a drawn leaf for the documentation (doc/CELL_layout.png from build/layout/CELL.gds, make layout-png), with KLayout in batch.
 """Plot a drawn cell with the kit's layer colours.
 
 usage: plot_layout.py LAYOUT.gds OUTPUT.png [WIDTH_PX]
