@@ -1,11 +1,5 @@
 # A1 core from the kit's device generators; writes build/layout/a1_core.gds (run from the project root)
 
-set out build/layout
-file mkdir $out
-drc off
-units internal
-snap internal
-
 source [file join [file dirname [info script]] paint.tcl]
 
 # ::reach(net|y) more x that a track must reach, ::bus(net) the x of its metal3 buses
@@ -59,10 +53,10 @@ load a1_core -silent
 box values 0 0 0 0
 
 # ---------------------------------------------------------------------------
-# Placing devices. ::sd maps each net to the y of its tracks over the current
+# Placing devices in rows. ::sd maps each net to the y of its tracks over the current
 # row, ::gt each gate net to its track in the channel above.
 
-proc device {cell x y s d g {dummy 0}} {
+proc row_device {cell x y s d g {dummy 0}} {
     lassign $::dev($cell) nf pitch barlo barhi barhw
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
@@ -105,7 +99,7 @@ foreach {net x} {outp -58.0 s12 -59.6 s3p -61.2 s1p -62.8 g12p -64.4 g3p -66.0 i
 
 # S/D track heights over a pMOS row, relative to its centre
 set sdrow {-3.15 -2.25 -1.35 -0.45 0.45 1.35 2.25 3.15}
-proc tracks {yc nets} {
+proc row_tracks {yc nets} {
     set d {}
     foreach net $nets dy $::sdrow {
         if {$net ne "-"} { dict lappend d $net [expr {$yc + $dy}] }
@@ -147,16 +141,16 @@ foreach g {A B C D E} {
 
 for {set r 0} {$r < $ntail} {incr r} {
     set yc [expr {$ytail + 10.4 * $r}]
-    set sd [tracks $yc {vdd s12 s3p s1p s1n s3n s12 vdd}]
+    set sd [row_tracks $yc {vdd s12 s3p s1p s1n s3n s12 vdd}]
     set gt [gates $yc {vbp}]
     set row [concat x [lindex $tailplan $r] x]
     for {set c 0} {$c < 9} {incr c} {
         set x [expr {($c - 4) * 18.2}]
         set g [lindex $row $c]
         if {$g eq "x"} {
-            device a1_tail $x $yc vdd vdd vdd 1
+            row_device a1_tail $x $yc vdd vdd vdd 1
         } else {
-            device a1_tail $x $yc vdd $tailnet($g) vbp
+            row_device a1_tail $x $yc vdd $tailnet($g) vbp
         }
     }
     foreach x {-82.38 82.38} { tapcol n $x $yc 3.9 vdd }
@@ -171,15 +165,15 @@ rect nwell -82.9 [expr {$ytail - 4.5}] 82.9 [expr {$ytail + 10.4 * ($ntail - 1) 
 # A = p side (outp, g12p), B = n side (outn, g12n).
 
 foreach {yc plan} [list $y12a {A B B A A B B A} $y12b {B A A B B A A B}] {
-    set sd [tracks $yc {s12 outp outn s12 outp outn s12 -}]
+    set sd [row_tracks $yc {s12 outp outn s12 outp outn s12 -}]
     set gt [gates $yc {g12p g12n}]
     set row [concat x $plan x]
     for {set c 0} {$c < 10} {incr c} {
         set x [expr {($c - 4.5) * 11.0}]
         switch [lindex $row $c] {
-            x { device a1_unit $x $yc s12 s12 s12 1 }
-            A { device a1_unit $x $yc s12 outp g12p }
-            B { device a1_unit $x $yc s12 outn g12n }
+            x { row_device a1_unit $x $yc s12 s12 s12 1 }
+            A { row_device a1_unit $x $yc s12 outp g12p }
+            B { row_device a1_unit $x $yc s12 outn g12n }
         }
     }
     foreach x {-55.66 55.66} { tapcol n $x $yc 3.9 s12 }
@@ -219,7 +213,7 @@ proc islands {yc order} {
         set left [expr {$x + 0.48}]
         tapcol n $left $yc 3.9 $s
         for {set i 0} {$i < $n} {incr i} {
-            device $cell [expr {$left + 1.0 + $nf / 2.0 * $pitch + $i * $unit}] $yc $s $d $g
+            row_device $cell [expr {$left + 1.0 + $nf / 2.0 * $pitch + $i * $unit}] $yc $s $d $g
         }
         tapcol n [expr {$left + $span}] $yc 3.9 $s
         rect nwell $x [expr {$yc - 4.5}] [expr {$left + $span + 0.48}] [expr {$yc + 4.5}]
@@ -228,7 +222,7 @@ proc islands {yc order} {
 }
 
 foreach {yc order} [list $yt {P1 N3 P3 N1} $yb {N1 P3 N3 P1}] {
-    set sd [tracks $yc {outp s1p s3p outp outn s3n s1n outn}]
+    set sd [row_tracks $yc {outp s1p s3p outp outn s3n s1n outn}]
     set gt [gates $yc {inp g3p g3n inn}]
     islands $yc $order
 }
@@ -243,7 +237,7 @@ set gt [dict create ser12 [expr {$ys + 3.3}] shu12 [expr {$ys + 4.1}] ser3 [expr
 set c 0
 foreach {node in gate} {g3p vcm shu3  g3p inp ser3  g12p vcm shu12  g12p inp ser12
                         g12n inn ser12  g12n vcm shu12  g3n inn ser3  g3n vcm shu3} {
-    device a1_switch [expr {($c - 3.5) * 2.0}] $ys $node $in $gate
+    row_device a1_switch [expr {($c - 3.5) * 2.0}] $ys $node $in $gate
     incr c
 }
 foreach x {-8.5 8.5} { tapcol p $x [expr {$ys - 0.155}] 2.4 vss }

@@ -1,12 +1,6 @@
 # StrongARM comparator from the kit's device generators; writes build/layout/comparator.gds (run from the project root)
 # finger budget: 33 (4 input halves, 4 input dummies, 25 other devices, one finger each)
 
-set out build/layout
-file mkdir $out
-drc off
-units internal
-snap internal
-
 source [file join [file dirname [info script]] paint.tcl]
 
 # ---------------------------------------------------------------------------
@@ -18,7 +12,7 @@ source [file join [file dirname [info script]] paint.tcl]
 
 array set geo {}
 
-proc device {name model w l contact} {
+proc cell {name model w l contact} {
     set params {}
     if {$contact eq "top"} { set params {botc 0} }
     if {$contact eq "bottom"} { set params {topc 0} }
@@ -32,15 +26,15 @@ proc device {name model w l contact} {
     set ::geo($name) [list $w $l $sign $shift $pad]
 }
 
-device cmp_in    pfet_01v8_lvt 7.5  2    both
-device cmp_tail  pfet_01v8     0.5  4    both
-device cmp_lp    pfet_01v8_lvt 2    0.35 bottom
-device cmp_ln    nfet_01v8     1    0.15 top
-device cmp_rx    nfet_01v8     0.42 4    bottom
-device cmp_ro    nfet_01v8     0.5  0.15 bottom
-device cmp_n1    nfet_01v8     1    0.15 bottom
-device cmp_p1    pfet_01v8     1    0.15 top
-device cmp_p2    pfet_01v8     2    0.15 top
+cell cmp_in    pfet_01v8_lvt 7.5  2    both
+cell cmp_tail  pfet_01v8     0.5  4    both
+cell cmp_lp    pfet_01v8_lvt 2    0.35 bottom
+cell cmp_ln    nfet_01v8     1    0.15 top
+cell cmp_rx    nfet_01v8     0.42 4    bottom
+cell cmp_ro    nfet_01v8     0.5  0.15 bottom
+cell cmp_n1    nfet_01v8     1    0.15 bottom
+cell cmp_p1    pfet_01v8     1    0.15 top
+cell cmp_p2    pfet_01v8     2    0.15 top
 
 load comparator -silent
 box values 0 0 0 0

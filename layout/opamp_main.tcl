@@ -1,23 +1,11 @@
 # Op-amp main amplifier from the kit's device generators; writes build/layout/opamp_main.gds (run from the project root)
 # finger budget: 56 transistor fingers (mirror 36, input pair 12, loads 4, output 4, dummies among them), 2 resistors, 2 MIM
 
-set out build/layout
-file mkdir $out
-drc off
-units internal
-snap internal
-
 source [file join [file dirname [info script]] paint.tcl]
 
 # ::bus(net) the x of its metal3 buses, ::half(cell) how far a track may sit from a cell's centre
 array set bus {}
 array set half {}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 # A tap column beside a device, tied to net on the listed track heights.
 proc tapcol {kind x y0 y1 net ys} {
@@ -57,44 +45,6 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
 
 load opamp_main -silent
 box values 0 0 0 0
-
-# ---------------------------------------------------------------------------
-# Placing devices. ::sd maps each track name to its heights over the current
-# device, ::gt each gate net to its track. A track name is the net, or the
-# net with a suffix (vss.l) where two pieces of one net must stay apart.
-
-proc device {cell x y s d g {dummy 0}} {
-    lassign $::dev($cell) nf pitch barlo barhi barhw
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    if {$dummy} { set d $s }
-    for {set k 0} {$k <= $nf} {incr k} {
-        set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
-        set net [expr {$k % 2 ? $d : $s}]
-        set n 0
-        foreach ty [dict get $::sd $net] {
-            if {abs($ty - $y) <= $::half($cell)} { via1 $net $sx $ty; incr n }
-        }
-        if {$n == 0} { error "no $net track over $cell at $x $y" }
-    }
-    if {$dummy} {
-        # gate to the first strip, so every terminal is on the well's net
-        set sx [expr {$x - $nf / 2.0 * $pitch}]
-        rect m1 [expr {$sx - 0.115}] [expr {$y + $barlo - 0.3}] [expr {$x - $barhw + 0.1}] [expr {$y + $barhi}]
-    } else {
-        set gy [dict get $::gt $g]
-        rect m1 [expr {$x - 0.13}] [expr {$y + $barlo}] [expr {$x + 0.13}] $gy
-        via1 $g $x $gy
-    }
-}
-
-proc tracks {yc spec} {
-    set d {}
-    foreach {net dys} $spec {
-        foreach dy $dys { dict lappend d $net [expr {$yc + $dy}] }
-    }
-    return $d
-}
 
 # ---------------------------------------------------------------------------
 # Heights and widths

@@ -1,4 +1,10 @@
-# Painting helpers shared by the layout scripts (um, at the box)
+# Painting helpers shared by the layout scripts (um, at the box); the GDS goes to build/layout
+
+set out build/layout
+file mkdir $out
+drc off
+units internal
+snap internal
 
 proc um {v} { return [format %.3fum $v] }
 
@@ -55,6 +61,50 @@ proc mos {name model w l nf params barlo barhi barhw} {
     sky130::sky130_fd_pr__${model}_draw $p
     rect m1 -$barhw $barlo $barhw $barhi
     set ::dev($name) [list $nf [expr {$l + 0.29}] $barlo $barhi $barhw]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Placing a device cell at x y (its centre) with vias from each strip onto
+# the tracks of its net within ::half(cell) of the centre: ::sd maps each
+# track name to its heights over the device, ::gt each gate net to its track.
+# A track name is the net, or the net with a suffix (vss.l) where two pieces
+# of one net must stay apart. A dummy has every terminal on its source.
+proc device {cell x y s d g {dummy 0}} {
+    lassign $::dev($cell) nf pitch barlo barhi barhw
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    if {$dummy} { set d $s }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set net [expr {$k % 2 ? $d : $s}]
+        set n 0
+        foreach ty [dict get $::sd $net] {
+            if {abs($ty - $y) <= $::half($cell)} { via1 $net $sx $ty; incr n }
+        }
+        if {$n == 0} { error "no $net track over $cell at $x $y" }
+    }
+    if {$dummy} {
+        # gate to the first strip, so every terminal is on the well's net
+        set sx [expr {$x - $nf / 2.0 * $pitch}]
+        rect m1 [expr {$sx - 0.115}] [expr {$y + $barlo - 0.3}] [expr {$x - $barhw + 0.1}] [expr {$y + $barhi}]
+    } else {
+        set gy [dict get $::gt $g]
+        rect m1 [expr {$x - 0.13}] [expr {$y + $barlo}] [expr {$x + 0.13}] $gy
+        via1 $g $x $gy
+    }
+}
+
+proc tracks {yc spec} {
+    set d {}
+    foreach {net dys} $spec {
+        foreach dy $dys { dict lappend d $net [expr {$yc + $dy}] }
+    }
+    return $d
 }
 
 # a port label on metal, in the top cell

@@ -1,12 +1,6 @@
 # Trim DAC from the kit's device generators; writes build/layout/trim_dac.gds (run from the project root)
 # finger budget: 241 (151 units, 58 dummies, 16 switches, 16 inverter devices)
 
-set out build/layout
-file mkdir $out
-drc off
-units internal
-snap internal
-
 source [file join [file dirname [info script]] paint.tcl]
 
 # ---------------------------------------------------------------------------
