@@ -34,9 +34,21 @@ sim: check-corner cosim layout $(VENV)/stamp
 unit: $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and any verdict other than PASS or OPEN fails the target
+# Every configuration runs, the block configurations beside the channel's, and
+# any verdict other than PASS or OPEN fails the target. Each run's output is
+# printed whole once all have ended, in the order of CONFIGS.
 signoff: cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@rm -f build/logs/*.status
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || { echo "error: signoff run $$config did not pass"; status=1; }; \
+	done; exit $$status
 
 # each block's shortest bench at the crossed corners, outside CI
 crossings: cosim layout

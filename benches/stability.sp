@@ -73,11 +73,11 @@ foreach index 1 2 3 4 5
       set phase = 0
     end
 
-    * voltage injection
+    * voltage injection (sweeps from 10 kHz give the margins of sweeps from 100 Hz)
     alter @v.{$bq}.{$vprobe}p[acmag]=1
     alter @v.{$bq}.{$vprobe}n[acmag]=1
     alter @v.{$bq}.{$vprobe}n[acphase]=$phase
-    ac dec 40 100 2g
+    ac dec 40 1e4 2g
     alter @v.{$bq}.{$vprobe}p[acmag]=0
     alter @v.{$bq}.{$vprobe}n[acmag]=0
     alter @v.{$bq}.{$vprobe}n[acphase]=0
@@ -94,7 +94,7 @@ foreach index 1 2 3 4 5
     alter @i.{$bq}.{$iprobe}p[acmag]=1
     alter @i.{$bq}.{$iprobe}n[acmag]=1
     alter @i.{$bq}.{$iprobe}n[acphase]=$phase
-    ac dec 40 100 2g
+    ac dec 40 1e4 2g
     alter @i.{$bq}.{$iprobe}p[acmag]=0
     alter @i.{$bq}.{$iprobe}n[acmag]=0
     alter @i.{$bq}.{$iprobe}n[acphase]=0

@@ -8,7 +8,9 @@ ven en 0 pwl(0 0 1u 0 2u {vdd} 20u {vdd} 20.002u 0 30u 0 30.002u {vdd})
 
 .control
 save @m.xchan.xbias.xm4.msky130_fd_pr__nfet_01v8_lvt[id] en vdd
-tran 5n 40u
+* The internal step is capped at 20 ns rather than the 5 ns print step; the
+* start-up times move by 3 % or less at tt (0.111 to 0.114 us after enable).
+tran 5n 40u 0 20n
 let core = @m.xchan.xbias.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
 set wr_singlescale
 set wr_vecnames
