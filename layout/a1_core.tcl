@@ -2,10 +2,6 @@
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# ::reach(net|y) more x that a track must reach, ::bus(net) the x of its metal3 buses
-array set reach {}
-array set bus {}
-
 # Wide rows need well taps within 15 um of every p diffusion: an li-only tap
 # strip along the channel at height y, joined to tap columns at +-x that run
 # from y0 to y1.
@@ -311,26 +307,7 @@ tap p [expr {$xring - 0.085}] 1.0 [expr {$xring + 0.085}] $ytop
 # ---------------------------------------------------------------------------
 # Metal2 tracks, via2 onto the buses, metal3 buses
 
-array set span {}
-foreach key [lsort [array names track]] {
-    lassign [split $key |] net y
-    set xs $track($key)
-    if {[info exists reach($key)]} { set xs [concat $xs $reach($key)] }
-    if {[info exists bus($net)]} {
-        foreach bx $bus($net) {
-            lappend xs $bx
-            via2 $bx $y
-            lappend span($net|$bx) $y
-        }
-    }
-    set xs [lsort -real $xs]
-    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-}
-foreach key [array names span] {
-    lassign [split $key |] net x
-    set ys_ [lsort -real $span($key)]
-    rect m3 [expr {$x - 0.4}] [expr {[lindex $ys_ 0] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $ys_ end] + 0.4}]
-}
+join_tracks
 
 # ---------------------------------------------------------------------------
 # Ports

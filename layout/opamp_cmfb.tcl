@@ -3,17 +3,6 @@
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# ::bus(net) the x of its metal3 buses, ::reach(net|y) more x that a track
-# must reach, ::half(cell) how far a track may sit from a cell's centre
-array set bus {}
-array set reach {}
-array set half {}
-
-proc tapcol {kind x y0 y1 net ys} {
-    tap $kind [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-    foreach y $ys { via1 $net $x $y }
-}
-
 # ---------------------------------------------------------------------------
 # Device cells
 
@@ -74,7 +63,7 @@ foreach name $plan xc {-6.685 -1.87 1.87 6.685} {
         device oc_sense $xc $yi $d $s $g
     }
     set xt [expr {$xc + $side * 1.645}]
-    tapcol n $xt [expr {$yi - 3.9}] [expr {$yi + 3.9}] $s [dict get $sd $s]
+    tap_column n $xt [expr {$yi - 3.9}] [expr {$yi + 3.9}] $s [dict get $sd $s]
     set x0 [expr {$side < 0 ? $xt - 0.6 : $xc - 1.17}]
     set x1 [expr {$side < 0 ? $xc + 1.17 : $xt + 0.6}]
     rect nwell $x0 [expr {$yi - 4.6}] $x1 [expr {$yi + 4.6}]
@@ -103,7 +92,7 @@ for {set c 0} {$c < 6} {incr c} {
     }
 }
 foreach x {-7.0 7.0} {
-    tapcol n $x [expr {$yt - 5.9}] [expr {$yt + 5.9}] vdd [dict get $sd vdd]
+    tap_column n $x [expr {$yt - 5.9}] [expr {$yt + 5.9}] vdd [dict get $sd vdd]
 }
 rect nwell -7.6 [expr {$yt - 6.7}] 7.6 [expr {$yt + 6.7}]
 
@@ -167,48 +156,7 @@ tap p [expr {$xring - 0.085}] 1.0 [expr {$xring + 0.085}] $ytop
 # ---------------------------------------------------------------------------
 # Metal2 tracks, via2 onto the buses, metal3 buses
 
-array set span {}
-array set extent {}
-foreach key [lsort [array names track]] {
-    lassign [split $key |] name y
-    set net [lindex [split $name .] 0]
-    set xs $track($key)
-    if {[info exists reach($key)]} { set xs [concat $xs $reach($key)] }
-    if {[info exists bus($name)]} {
-        foreach bx $bus($name) {
-            lappend xs $bx
-            via2 $bx $y
-            lappend span($name|$bx) $y
-        }
-    }
-    set xs [lsort -real $xs]
-    set x0 [expr {[lindex $xs 0] - 0.2}]
-    set x1 [expr {[lindex $xs end] + 0.2}]
-    rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
-    lappend extent($net) [list $x0 $x1 $y]
-}
-foreach key [array names span] {
-    lassign [split $key |] net x
-    set ys_ [lsort -real $span($key)]
-    rect m3 [expr {$x - 0.4}] [expr {[lindex $ys_ 0] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $ys_ end] + 0.4}]
-}
-
-# no two nets' tracks may meet
-set nets [array names extent]
-foreach a $nets {
-    foreach b $nets {
-        if {[string compare $a $b] >= 0} continue
-        foreach ta $extent($a) {
-            foreach tb $extent($b) {
-                lassign $ta a0 a1 ay
-                lassign $tb b0 b1 by
-                if {abs($ay - $by) < 0.54 && $a0 < $b1 + 0.14 && $b0 < $a1 + 0.14} {
-                    error "tracks of $a and $b meet at y $ay $by"
-                }
-            }
-        }
-    }
-}
+join_tracks
 
 # ---------------------------------------------------------------------------
 # Ports

@@ -3,16 +3,6 @@
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# ::bus(net) the x of its metal3 buses, ::half(cell) how far a track may sit from a cell's centre
-array set bus {}
-array set half {}
-
-# A tap column beside a device, tied to net on the listed track heights.
-proc tapcol {kind x y0 y1 net ys} {
-    tap $kind [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-    foreach y $ys { via1 $net $x $y }
-}
-
 # ---------------------------------------------------------------------------
 # Device cells
 
@@ -110,7 +100,7 @@ foreach yc [list $ya0 $ya1] plan $mirplan {
 set ylo [expr {$ya1 - 13.2}]
 set yhi [expr {$ya0 + 14.8}]
 foreach x {-20.0 20.0} {
-    tapcol n $x [expr {$ylo - 0.085}] [expr {$yhi + 0.085}] vdd \
+    tap_column n $x [expr {$ylo - 0.085}] [expr {$yhi + 0.085}] vdd \
         [list [expr {$ya1 - 5.0}] [expr {$ya1 + 5.0}] [expr {$ya0 - 5.0}] [expr {$ya0 + 5.0}]]
 }
 foreach y [list $ylo [expr {$ya1 + 14.8}] $yhi] {
@@ -136,7 +126,7 @@ foreach {yc plan} [list $yp0 {A B B A} $yp1 {B A A B}] {
     }
 }
 foreach x {-7.0 7.0} {
-    tapcol n $x [expr {$yp1 - 11.9}] [expr {$yp0 + 11.9}] tail \
+    tap_column n $x [expr {$yp1 - 11.9}] [expr {$yp0 + 11.9}] tail \
         [list [expr {$yp1 - 8.0}] [expr {$yp1 + 8.0}] [expr {$yp0 - 8.0}] [expr {$yp0 + 8.0}]]
 }
 rect nwell -7.6 [expr {$yp1 - 12.6}] 7.6 [expr {$yp0 + 12.6}]
@@ -151,7 +141,7 @@ foreach {side first drain plate} {-1 x1 outp zp  1 x2 outn zn} {
     set gt [dict create $first [expr {$yb + 15.8}] vcmfb [expr {$yb + 16.5}]]
     device om_out [expr {$side * $xout}] $yb $vss $drain $first
     device om_load [expr {$side * $xload}] [expr {$yb + 8.0}] $vss $first vcmfb
-    tapcol p [expr {$side * $xtap}] [expr {$yb - 15.0}] [expr {$yb + 15.0}] $vss \
+    tap_column p [expr {$side * $xtap}] [expr {$yb - 15.0}] [expr {$yb + 15.0}] $vss \
         [list [expr {$yb - 12.0}] [expr {$yb + 6.0}] [expr {$yb + 12.0}]]
     foreach y [list [expr {$yb - 12.0}] [expr {$yb + 6.0}] [expr {$yb + 12.0}]] { via1 $vss [expr {$side * $xring}] $y }
 
@@ -191,51 +181,11 @@ tap p [expr {-$xring - 0.085}] 1.0 [expr {-$xring + 0.085}] $ytop
 tap p [expr {$xring - 0.085}] 1.0 [expr {$xring + 0.085}] $ytop
 
 # ---------------------------------------------------------------------------
-# Metal2 tracks, via2 onto the buses, metal3 buses
+# Metal2 tracks, via2 onto the buses, metal3 buses; the output buses run down
+# to the Miller capacitors' top-plate straps
 
-array set span {}
-array set extent {}
-foreach key [lsort [array names track]] {
-    lassign [split $key |] name y
-    set net [lindex [split $name .] 0]
-    set xs $track($key)
-    if {[info exists bus($name)]} {
-        foreach bx $bus($name) {
-            lappend xs $bx
-            via2 $bx $y
-            lappend span($name|$bx) $y
-        }
-    }
-    set xs [lsort -real $xs]
-    set x0 [expr {[lindex $xs 0] - 0.2}]
-    set x1 [expr {[lindex $xs end] + 0.2}]
-    rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
-    lappend extent($net) [list $x0 $x1 $y]
-}
-foreach key [array names span] {
-    lassign [split $key |] net x
-    set ys_ [lsort -real $span($key)]
-    set y0 [expr {[lindex $ys_ 0] - 0.4}]
-    if {$net in {outp outn}} { set y0 [expr {$ycap + $wcc / 2.0 - 0.5}] }
-    rect m3 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] [expr {[lindex $ys_ end] + 0.4}]
-}
-
-# no two nets' tracks may meet
-set nets [array names extent]
-foreach a $nets {
-    foreach b $nets {
-        if {[string compare $a $b] >= 0} continue
-        foreach ta $extent($a) {
-            foreach tb $extent($b) {
-                lassign $ta a0 a1 ay
-                lassign $tb b0 b1 by
-                if {abs($ay - $by) < 0.54 && $a0 < $b1 + 0.14 && $b0 < $a1 + 0.14} {
-                    error "tracks of $a and $b meet at y $ay $by"
-                }
-            }
-        }
-    }
-}
+set low [expr {$ycap + $wcc / 2.0 - 0.5}]
+join_tracks [dict create outp $low outn $low]
 
 # ---------------------------------------------------------------------------
 # Ports

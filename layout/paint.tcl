@@ -16,6 +16,14 @@ proc rect {layer x0 y0 x1 y1} {
 # Tracks: ::track(net|y) collects the x of each via1 onto the metal2 track of
 # net at height y, for the script to join.
 array set track {}
+array set span {}
+
+# ::reach(net|y) more x that a track must reach, ::bus(net) the x of its
+# metal3 buses, ::half(cell) how far from a device cell's centre its tracks
+# may sit
+array set reach {}
+array set bus {}
+array set half {}
 
 proc via1 {net x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -41,6 +49,12 @@ proc tap {kind x0 y0 x1 y1 {metal 1}} {
         rect mcon $x0 $y0 $x1 $y1
         rect m1 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
     }
+}
+
+# A tap column from y0 to y1 at x, tied to net with a via1 at each height in ys
+proc tap_column {kind x y0 y1 net ys} {
+    tap $kind [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    foreach y $ys { via1 $net $x $y }
 }
 
 # A device cell, drawn once by the kit's generator at its origin (the
@@ -105,6 +119,56 @@ proc tracks {yc spec} {
         foreach dy $dys { dict lappend d $net [expr {$yc + $dy}] }
     }
     return $d
+}
+
+# Joining the tracks: each metal2 track of ::track runs over its vias, the
+# ::reach points and the via2 onto each metal3 bus of ::bus; each bus runs
+# over its tracks, from the height in low (a dict by net) where one is given.
+# A track name may carry a suffix (vss.l) that keeps two pieces of one net
+# apart. Tracks of two nets that meet stop the script. ::span(name|x) is left
+# with the heights that each bus reaches.
+proc join_tracks {{low {}}} {
+    array set extent {}
+    foreach key [lsort [array names ::track]] {
+        lassign [split $key |] name y
+        set net [lindex [split $name .] 0]
+        set xs $::track($key)
+        if {[info exists ::reach($key)]} { set xs [concat $xs $::reach($key)] }
+        if {[info exists ::bus($name)]} {
+            foreach bx $::bus($name) {
+                lappend xs $bx
+                via2 $bx $y
+                lappend ::span($name|$bx) $y
+            }
+        }
+        set xs [lsort -real $xs]
+        set x0 [expr {[lindex $xs 0] - 0.2}]
+        set x1 [expr {[lindex $xs end] + 0.2}]
+        rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+        lappend extent($net) [list $x0 $x1 $y]
+    }
+    foreach key [array names ::span] {
+        lassign [split $key |] name x
+        set net [lindex [split $name .] 0]
+        set ys [lsort -real $::span($key)]
+        set y0 [expr {[dict exists $low $net] ? [dict get $low $net] : [lindex $ys 0] - 0.4}]
+        rect m3 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] [expr {[lindex $ys end] + 0.4}]
+    }
+    set nets [array names extent]
+    foreach a $nets {
+        foreach b $nets {
+            if {[string compare $a $b] >= 0} continue
+            foreach ta $extent($a) {
+                foreach tb $extent($b) {
+                    lassign $ta a0 a1 ay
+                    lassign $tb b0 b1 by
+                    if {abs($ay - $by) < 0.54 && $a0 < $b1 + 0.14 && $b0 < $a1 + 0.14} {
+                        error "tracks of $a and $b meet at y $ay $by"
+                    }
+                }
+            }
+        }
+    }
 }
 
 # a port label on metal, in the top cell
