@@ -21,8 +21,8 @@ moving that trim, because the transconductor A1 switches the inputs of its
                                                     ▲                      ▲
    en, clk, gain[1:0] ──► lofcal_ctrl (SAR, sequencer, gain) ──────────────┘ cmp_clk ──► done
 
-The channel is hand-written SPICE on the sky130A kit, with the A1 core drawn
-and extracted. The calibration logic lofcal_ctrl is synthesisable
+The channel is hand-written SPICE on the sky130A kit, with the A1 core, both
+op-amps, the comparator and the trim DAC drawn and extracted. The calibration logic lofcal_ctrl is synthesisable
 SystemVerilog, and rtl/lofcal_channel_model.sv is a real-number model of the
 whole channel for system simulations.
 
@@ -118,9 +118,11 @@ Electrical characteristics
 
 Every figure below comes from ``signoff run signoff/lofcal_baseband.toml`` on
 this release, bench by bench, unless a row names another run. Source says what
-was simulated: "extracted core" means the A1 core's extracted layout with the
-other blocks as schematics, "schematic" a block's schematic alone, and "model"
-the real-number model. Min and Max are over the three corners, and the
+was simulated: "extracted leaves" means the extracted layouts of the A1 core,
+both op-amps, the comparator and the trim DAC, with lofcal_bias, a1_load,
+a1_switch_drive, the RC pole and the biquad's resistors and capacitors as
+schematics, "schematic" a block's schematic alone, and "model" the
+real-number model. Min and Max are over the three corners, and the
 mismatch column gives the range of the 20 samples.
 
 .. list-table::
@@ -137,28 +139,28 @@ mismatch column gives the range of the 20 samples.
      - Source
    * - Residual offset after trim, input-referred, 30 dB, zero input
      - -317 uV
-     - 271 uV
-     - 271 uV
-     - -333 to 307 uV
+     - -271 uV
+     - -220 uV
+     - -344 to 185 uV
      - +-1000 uV
      - channel
-     - extracted core
+     - extracted leaves
    * - Residual with +-10 mV applied at the input
-     - -162 uV
+     - -160 uV
      -
-     - 162 uV
+     - 160 uV
      -
      - +-1000 uV
      - channel_offset
-     - extracted core
+     - extracted leaves
    * - Output step at a gain change, zero input, after trim
-     - 0.36 mV
+     - 0.37 mV
      - 0.44 mV
      - 0.53 mV
      - 0.42 to 0.46 mV
      - 10 mV max
      - channel
-     - extracted core
+     - extracted leaves
    * - DC gain at the 30 dB setting
      - 30.2
      - 31.0
@@ -166,7 +168,7 @@ mismatch column gives the range of the 20 samples.
      -
      - 28 to 36 (own row)
      - ac
-     - extracted core
+     - extracted leaves
    * - Gain step, 30 to 18 dB
      - 11.89 dB
      - 12.00 dB
@@ -174,7 +176,7 @@ mismatch column gives the range of the 20 samples.
      - 11.69 to 12.15 dB
      - 11.5 to 12.5 dB
      - ac
-     - extracted core
+     - extracted leaves
    * - Gain step, 18 to 6 dB
      - 11.93 dB
      - 12.00 dB
@@ -182,7 +184,7 @@ mismatch column gives the range of the 20 samples.
      - 11.86 to 12.05 dB
      - 11.5 to 12.5 dB
      - ac
-     - extracted core
+     - extracted leaves
    * - -3 dB frequency at 30 dB
      - 1.62 MHz
      - 1.98 MHz
@@ -190,15 +192,15 @@ mismatch column gives the range of the 20 samples.
      -
      -
      - ac
-     - extracted core
+     - extracted leaves
    * - Attenuation at 5 MHz against DC, 30 dB
-     - 19.1 dB
-     - 25.0 dB
-     - 30.2 dB
+     - 19.0 dB
+     - 24.9 dB
+     - 30.1 dB
      -
      - 15 dB min
      - ac
-     - extracted core
+     - extracted leaves
    * - Input-referred noise, 10 kHz to 1.92 MHz, 30 dB
      - 20.0 uVrms
      - 20.4 uVrms
@@ -206,7 +208,7 @@ mismatch column gives the range of the 20 samples.
      -
      - 30 uVrms max
      - noise
-     - extracted core
+     - extracted leaves
    * - Calibration time from enable
      - 18.3 us
      - 18.3 us
@@ -214,15 +216,15 @@ mismatch column gives the range of the 20 samples.
      -
      - 20 us max
      - channel
-     - extracted core
+     - extracted leaves
    * - Power after calibration
      - 2.03 mW
      - 3.21 mW
-     - 4.74 mW
+     - 4.73 mW
      -
      - 7 mW max (tt)
      - channel
-     - extracted core
+     - extracted leaves
    * - Bias start-up after enable
      - 0.09 us
      - 0.11 us
@@ -230,39 +232,39 @@ mismatch column gives the range of the 20 samples.
      -
      - 5 us max
      - startup
-     - extracted core
+     - extracted leaves
    * - Bias start-up after the supply ramp
-     - 0.82 us
+     - 0.81 us
      - 0.91 us
-     - 1.02 us
+     - 1.00 us
      -
      - 5 us max
      - startup
-     - extracted core
+     - extracted leaves
    * - Phase margin, op-amp 1 and 2 loops in place
-     - 89.7 deg
+     - 83.0 deg
      -
      -
      -
      - 45 deg min
      - stability
-     - extracted core
+     - extracted leaves
    * - Phase margin, common-mode loops
-     - 65.6 deg
+     - 61.6 deg
      -
      -
      -
      - 45 deg min
      - stability
-     - extracted core
+     - extracted leaves
    * - Residual at -40 and 85 C after a 27 C trim (stretch)
      -
      -
      -
-     - -342 to 495 uV
+     - -357 to 359 uV
      - +-1000 uV
      - drift
-     - extracted core
+     - extracted leaves
 
 The residual with zero input sits near half an LSB by design. The DAC's
 differential current is an odd number of units, so with no offset at all the
@@ -313,7 +315,7 @@ down. Raise en once vdd is within its range and the clock runs. The bias starts
 within 0.12 us of en at every corner (``startup`` bench), and own row
 ``startup_enable_search`` holds this to 2.5 us, because the first strobe can
 come 4.0 us after en. With en tied to the supply, the bias starts on its own
-and settles within 1.02 us of the start of a 1 us ramp. Toggling en low and
+and settles within 1.00 us of the start of a 1 us ramp. Toggling en low and
 high again runs a new calibration, which ends on the same code when nothing
 has changed.
 
@@ -327,7 +329,7 @@ own DC offset, is amplified with the gain like the signal. The search also
 cancels it at 30 dB, but after a change to 18 or 6 dB the output moves by the
 gain difference times that offset. The ``channel`` bench with 1 mV applied at
 the input (``signoff sim signoff/lofcal_baseband.toml channel --corner tt --at
-vos=0.001``, extracted core) shows a step of 27.5 mV at the gain changes,
+vos=0.001 --samples 0``, extracted leaves) shows a step of 27.5 mV at the gain changes,
 against 0.44 mV with zero input. That offset must be removed ahead of the
 channel, or tracked by the receiver.
 
@@ -376,7 +378,8 @@ The defaults are the design values. The ``model`` bench simulates A1 with its
 own bias and load (its Gm at the three settings and the pole with the source),
 the biquad in place and the DAC unit at each corner, writes them as the
 model's parameters, and compares the model with the transistor channel's ac
-at the same corner.
+at the same corner. The transistor channel there has its drawn leaves
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -387,13 +390,13 @@ at the same corner.
      - ss_cold
      - ff_hot
    * - Gain at 30 dB, model / transistors
-     - 29.830 / 29.831 dB
-     - 29.595 / 29.596 dB
-     - 29.806 / 29.802 dB
+     - 29.830 / 29.832 dB
+     - 29.595 / 29.597 dB
+     - 29.807 / 29.802 dB
    * - Difference (limit 0.5 dB)
-     - 0.001 dB
-     - 0.001 dB
-     - 0.003 dB
+     - 0.002 dB
+     - 0.002 dB
+     - 0.004 dB
    * - Step 30 to 18 dB, model / transistors
      - 12.00 / 12.00 dB
      - 11.89 / 11.89 dB
@@ -403,16 +406,16 @@ at the same corner.
      - 11.93 / 11.93 dB
      - 12.01 / 12.01 dB
    * - -3 dB frequency, model / transistors
-     - 1.967 / 1.976 MHz
-     - 1.610 / 1.616 MHz
-     - 2.477 / 2.489 MHz
+     - 1.969 / 1.977 MHz
+     - 1.611 / 1.617 MHz
+     - 2.479 / 2.491 MHz
    * - Attenuation at 5 MHz, model / transistors
-     - 25.35 / 24.98 dB
-     - 30.52 / 30.16 dB
-     - 19.47 / 19.06 dB
+     - 25.30 / 24.92 dB
+     - 30.47 / 30.11 dB
+     - 19.42 / 19.00 dB
    * - Parameters: F_POLE, F0, Q
-     - 2.05 MHz, 1.82 MHz, 1.07
-     - 1.71 MHz, 1.48 MHz, 1.07
+     - 2.05 MHz, 1.83 MHz, 1.07
+     - 1.71 MHz, 1.49 MHz, 1.07
      - 2.53 MHz, 2.30 MHz, 1.08
    * - Parameters: Gm at 30 dB, RT, I_UNIT
      - 1.568 mS, 19.78 kOhm, 424 nA
@@ -451,23 +454,79 @@ Curves
 ------
 
 Gain against frequency at the three settings over the corners (``ac`` bench,
-extracted core):
+extracted leaves):
 
 .. image:: gain.png
 
 Calibration from enable, then gain changes of 30, 18, 6, 18 and 30 dB and a
-1 mV test step at the input (``channel`` bench at tt, extracted core):
+1 mV test step at the input (``channel`` bench at tt, extracted leaves):
 
 .. image:: channel_tt.png
 
 Input-referred noise density at 30 dB over the corners (``noise`` bench,
-extracted core, from ngspice's .noise):
+extracted leaves, from ngspice's .noise):
 
 .. image:: noise.png
 
-The drawn A1 core, 169.4 x 124.4 um (``layout/a1_core.tcl``):
+The three curves above are made by ``make plots`` from the run folders of a
+sign-off run.
+
+Layout
+------
+
+The A1 core, both op-amps, the comparator and the trim DAC are drawn, each by
+a Magic script in ``layout/`` from the kit's device generators (``make
+layout``, pictures by ``make layout-png``). Each passes Magic's and KLayout's
+DRC with no error and matches its schematic in LVS, and its own configuration
+in ``signoff/`` holds one figure of the block alone on its extracted netlist
+at the three corners. lofcal_bias, a1_load, a1_switch_drive, the RC pole and
+the biquad's resistors and capacitors are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 10 12 24 20
+
+   * - Leaf
+     - Size, um
+     - Area, um2
+     - Devices
+     - Figure of its own configuration
+     - tt / ss_cold / ff_hot
+   * - a1_core
+     - 169.4 x 124.4
+     - 21150
+     - 468
+     - Gm step 30 to 18 dB
+     - 12.00 / 11.89 / 12.02 dB
+   * - opamp_main and opamp_cmfb (one op-amp)
+     - 61.4 x 142.9 and 50.4 x 43.4
+     - 8827 and 2212
+     - 56 and 12
+     - gain-bandwidth with its biquad load
+     - 101 / 85 / 116 MHz
+   * - comparator
+     - 23.6 x 48.2
+     - 1156
+     - 33
+     - wrong decisions at +-100 uV, +-1 mV and +-0.5 V
+     - 0 / 0 / 0
+   * - trim_dac
+     - 198.4 x 52.7
+     - 10518
+     - 241
+     - step between codes 63 and 64
+     - 2.00 / 2.00 / 2.00 units
+
+The channel holds two op-amps, so its drawn leaves cover about 0.055 mm2.
+Devices are the transistors of the extraction, dummies included. The areas
+are signoff's ``CELL.area_um2``.
 
 .. image:: a1_core_layout.png
 
-The three curves above are made by ``make plots`` from the run folders of a
-sign-off run, and the layout by ``make layout-png``.
+.. image:: opamp_main_layout.png
+
+.. image:: opamp_cmfb_layout.png
+
+.. image:: comparator_layout.png
+
+.. image:: trim_dac_layout.png

@@ -275,6 +275,12 @@ Centres of pair 12 and the islands
 Layout of the op-amp, comparator and DAC
 ----------------------------------------
 
+The op-amp's two leaves, the comparator and the DAC carried no estimated wire
+loads of their own, so none had to go when their extractions came in. The
+loads on the nets between blocks stay in the levels (10 fF on signal nets,
+50 fF on vcm and the bias lines), and each level that joins two leaves puts
+10 fF on the net between them.
+
 Crossover moved by the drawn op-amp
    With both op-amps extracted, op-amp 1's loop in place crossed at 36.4,
    39.0 and 31.4 times f_rc (tt, ss_cold, ff_hot) against 40.9, 43.1 and
@@ -371,6 +377,19 @@ CI time with the drawn leaves
    brings 241 devices (58 of them its dummy ring), the comparator 33 and the
    op-amp 82 a copy. The whole channel run at tt therefore grows by about a
    third, most of it in the op-amps' extra fingers and wiring nodes.
+
+   With every leaf extracted, ``.ci/run`` on a clean clone with an empty HOME
+   took 1727 s, where the plan allowed 30 minutes. The models
+   configuration's rows took 1298 s of it and its faults 263 s, and the block
+   configurations ran one after another behind them. Three changes brought
+   the same run to 1429 s: the block configurations now run beside the
+   channel's (``make signoff`` prints each run's output whole once all have
+   ended), the ``startup`` bench caps its internal step at 20 ns, and the
+   ``stability`` bench's sweeps start at 10 kHz rather than 100 Hz. The
+   margins and crossovers read the same to four digits. The start-up times
+   moved by up to 4 % (0.091 to 0.087 us after enable at ff_hot, 1.021 to
+   1.004 us after the ramp at ss_cold), far inside their 2.5 and 5 us
+   limits.
 
 Logic
 -----
@@ -589,6 +608,13 @@ the period. The flow repairs hold to its 0.1 ns margin. The setup paths inside
 the clock keep about 97 ns, because the constraints give the analog side
 400 ns of each 500 ns half period on every port, and the 10 ns bound on the
 asynchronous inputs en and gain keeps 8.8 ns.
+
+With all five leaves drawn, the worst sample of the first gain step's
+mismatch run is 11.69 dB, 0.31 dB from 12 dB, as it was with the core alone
+extracted. At the crossing ff_cold_1v98_rchigh op-amp 2's loop crosses at
+61.1 times f_rc, where the schematic gave 58.2, because the Miller capacitors
+were resized for the drawn parasitics (``signoff/lofcal_crossings.toml``);
+that is inside the window of 25 to 66.
 
 The model bench places the channel's -3 dB point 0.4 to 0.5 % below the
 transistors' and its attenuation at 5 MHz 0.4 dB above them at every corner,

@@ -26,45 +26,51 @@ a kit resistor, so the gain follows the filter resistors.
 The circuits are hand-written SPICE for ngspice 45 (`spice/`, one block a
 file), the calibration logic is synthesisable SystemVerilog (`rtl/`) that runs
 inside the transistor benches through d_cosim and Verilator, and the benches
-are plain ngspice decks (`benches/`).
+are plain ngspice decks (`benches/`). The A1 core, both op-amps, the
+comparator and the trim DAC are drawn in Magic from the kit's device
+generators, and every channel bench simulates their extracted layouts.
 
 ## Results
 
 The figures below come from `signoff run signoff/lofcal_baseband.toml` in
 `.ci/run` on a clean clone of this design, which ended in `SIGNOFF PASS`.
-Every bench that contains the A1 core (`channel`, `channel_offset`,
+Every bench that contains the channel (`channel`, `channel_offset`,
 `channel_gain18`, `ac`, `noise`, `stability`, `startup`, `drift`, `model`)
-simulates its extracted layout with the other blocks as schematics;
-that is "extracted core" in the Source column. The block benches (`bias`,
-`opamp`, `dac`, `comparator`, `switch_drive`, `cosim`) run schematics alone.
+simulates the extracted layouts of the A1 core, both op-amps, the comparator
+and the trim DAC, with lofcal_bias, a1_load, a1_switch_drive, the RC pole and
+the biquad's resistors and capacitors as schematics; that is "extracted
+leaves" in the Source column. The `opamp` bench runs the op-amp's extracted
+leaves on a lofcal_bias schematic, and the `bias` and `switch_drive` benches
+run schematics alone.
 "Corners" means tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 85 C, low), and "mismatch" 20
 fixed-seed samples at tt.
 
 | Figure | Limit | tt | Over the corners | Mismatch (20 samples) | Bench | Source |
 |---|---|---|---|---|---|---|
-| Residual offset after trim, zero input | within +-1000 uV | 271 uV | -317 to 271 uV | -333 to 307 uV | channel | extracted core |
-| Residual with -20 mV applied | within +-1000 uV | -167 uV | | | channel_offset | extracted core |
-| Residual with -10 / +10 mV applied | within +-1000 uV | | -162 to 162 uV | | channel_offset | extracted core |
-| Residual with -24 mV applied, ss_cold | within +-1000 uV | | -221 uV | | channel_offset | extracted core |
-| Output step at the gain changes | at most 10 mV | 0.44 mV | 0.36 to 0.53 mV | 0.42 to 0.46 mV | channel | extracted core |
-| Output step, 18 dB requested from enable | at most 10 mV | 0.064 mV | 0.064 to 0.070 mV | | channel_gain18 | extracted core |
-| Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.69 to 12.15 dB | ac | extracted core |
-| Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.86 to 12.05 dB | ac | extracted core |
-| DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.2 to 31.0 | | ac | extracted core |
-| Attenuation at 5 MHz | at least 15 dB | 25.0 dB | 19.1 to 30.2 dB | | ac | extracted core |
-| Input-referred noise, 10 kHz to 1.92 MHz | at most 30 uVrms | 20.4 uVrms | 20.0 to 20.4 uVrms | | noise | extracted core |
-| Calibration time from enable | at most 20 us | 18.3 us | 18.3 us | | channel | extracted core |
-| Power after calibration | at most 7 mW | 3.21 mW | | | channel | extracted core |
-| Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 100 / 95 deg | 96 / 90 deg worst | | stability | extracted core |
-| Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 40.9 / 48.8 | 35.7 to 51.0 | | stability | extracted core |
-| Phase margin, op-amp 1 / op-amp 2 CMFB | at least 45 deg | 67 / 69 deg | 66 / 68 deg worst | | stability | extracted core |
-| Phase margin, A1 common-mode loop | at least 45 deg | 88 deg | 87 deg worst | | stability | extracted core |
-| Bias start-up after the supply ramp | at most 5 us | 0.91 us | 1.02 us worst | | startup | extracted core |
-| Bias start-up after enable | at most 5 us | 0.11 us | 0.12 us worst | | startup | extracted core |
+| Residual offset after trim, zero input | within +-1000 uV | -271 uV | -317 to -220 uV | -344 to 185 uV | channel | extracted leaves |
+| Residual with -20 mV applied | within +-1000 uV | -167 uV | | | channel_offset | extracted leaves |
+| Residual with -10 / +10 mV applied | within +-1000 uV | 17 / -17 uV | -160 to 160 uV | | channel_offset | extracted leaves |
+| Residual with -24 mV applied, ss_cold | within +-1000 uV | | -221 uV | | channel_offset | extracted leaves |
+| Output step at the gain changes | at most 10 mV | 0.44 mV | 0.37 to 0.53 mV | 0.42 to 0.46 mV | channel | extracted leaves |
+| Output step, 18 dB requested from enable | at most 10 mV | 0.065 mV | 0.065 to 0.068 mV | | channel_gain18 | extracted leaves |
+| Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.69 to 12.15 dB | ac | extracted leaves |
+| Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.86 to 12.05 dB | ac | extracted leaves |
+| DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.2 to 31.0 | | ac | extracted leaves |
+| Attenuation at 5 MHz | at least 15 dB | 24.9 dB | 19.0 to 30.1 dB | | ac | extracted leaves |
+| Input-referred noise, 10 kHz to 1.92 MHz | at most 30 uVrms | 20.4 uVrms | 20.0 to 20.4 uVrms | | noise | extracted leaves |
+| Calibration time from enable | at most 20 us | 18.3 us | 18.3 us | | channel | extracted leaves |
+| Power after calibration | at most 7 mW | 3.21 mW | | | channel | extracted leaves |
+| Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 94 / 89 deg | 89 / 83 deg worst | | stability | extracted leaves |
+| Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 40.7 / 50.8 | 35.1 to 53.7 | | stability | extracted leaves |
+| Phase margin, op-amp 1 / op-amp 2 CMFB | at least 45 deg | 65 / 64 deg | 63 / 62 deg worst | | stability | extracted leaves |
+| Phase margin, A1 common-mode loop | at least 45 deg | 90 deg | 90 deg worst | | stability | extracted leaves |
+| Bias start-up after the supply ramp | at most 5 us | 0.91 us | 1.00 us worst | | startup | extracted leaves |
+| Bias start-up after enable | at most 5 us | 0.11 us | 0.12 us worst | | startup | extracted leaves |
+| Op-amp gain-bandwidth with its biquad load | at least 60 MHz | 101 MHz | 85 to 116 MHz | | opamp | extracted op-amp |
 | gm*R_B of the A1 unit | 1.235 to 1.365 | 1.30 | 1.27 to 1.30 | | bias | schematic |
-| Residual at -40 C after a 27 C trim (stretch) | within +-1000 uV | | | -339 to 495 uV | drift | extracted core |
-| Residual at 85 C after a 27 C trim (stretch) | within +-1000 uV | | | -342 to 300 uV | drift | extracted core |
+| Residual at -40 C after a 27 C trim (stretch) | within +-1000 uV | | | -288 to 359 uV | drift | extracted leaves |
+| Residual at 85 C after a 27 C trim (stretch) | within +-1000 uV | | | -357 to 337 uV | drift | extracted leaves |
 
 The zero-input residual sits near half an LSB by construction. The DAC's
 differential current is an odd number of units, so with no offset the search
@@ -74,7 +80,7 @@ The real-number model, the logic and its flow are judged in the same run:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Model gain at 30 dB against the transistors | at most 0.5 dB | 0.001 dB | 0.001 dB | 0.003 dB | model | model and extracted core |
+| Model gain at 30 dB against the transistors | at most 0.5 dB | 0.002 dB | 0.002 dB | 0.004 dB | model | model and extracted leaves |
 | Model calibration sweep, failures of 45 offsets | 0 (own row) | 0 | 0 | 0 | model | model with lofcal_ctrl |
 | Model calibration sweep, worst residual | within +-1000 uV (own row) | 270 uV | 220 uV | 317 uV | model | model with lofcal_ctrl |
 | Logic testbench failures, 26 checks | 0 | 0 | | | logic | lofcal_ctrl and the model, Icarus |
@@ -95,10 +101,15 @@ The same run holds the planted faults, each a patch in `tests/faults/`:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `fault_miller_half` | both Miller capacitors at half area | `opamp1_crossover` |
+| `fault_miller_half` | both Miller capacitors at half area, in the schematic and the layout | `opamp1_crossover` at tt and ss_cold, and as `fault_miller_half_opamp2` `opamp2_crossover` at every corner |
 | `fault_centroid_break` | one unit of pair 12 wired to the other side in the layout | `gain_step_1` |
 | `fault_degeneration_half` | two segments of R_D3 in parallel, in the schematic and the layout | `gain_step_1`, and as `fault_degeneration_half_model` the own row `model_step_1` |
 | `fault_sar_keep_inverted` | the search's keep decision inverted | `logic_bench` |
+
+At ff_hot the halved Miller capacitors move op-amp 1's crossover only to 62.3
+times f_rc, inside its window, because the drawn op-amp adds about 0.12 pF
+beside each capacitor that the slip does not halve. That miss is listed in
+`signoff/pending`.
 
 The waveform below is the channel bench at tt: calibration from enable at
 2.2 us to done near 20.5 us, then the gain changes and a 1 mV gain test step
@@ -108,46 +119,85 @@ the same plot that `make sim` writes to `build/`. The datasheet,
 
 ![channel at tt](doc/channel_tt.png)
 
-## The drawn A1 core
+## Drawn leaves
 
-The A1 core (pairs, degeneration, tails and input switches) is drawn by
-`layout/a1_core.tcl` from the kit's device generators, and make writes the
-GDS into `build/layout/`. It measures 169.4 x 124.4 um (0.021 mm2,
-`a1_core.area_um2` = 21150 in `signoff run signoff/a1_core.toml`), which
-passes Magic's and KLayout's DRC with no error and matches its schematic in
-LVS. From bottom to top it holds:
+Five leaves are drawn, each by a short Magic script in `layout/` from the
+kit's device generators, with the painting helpers of `layout/paint.tcl`, and
+make writes their GDS into `build/layout/`. Each passes Magic's and KLayout's
+DRC with no error and matches its schematic in LVS in its own configuration,
+whose row runs a bench of that block alone on its extracted netlist at the
+three corners. Sizes are the scripts' bounding boxes, areas signoff's
+`CELL.area_um2`, and devices the transistors of the extraction, dummies
+included.
 
-- the R_D array, 19 segments of one unit: a dummy, R_D1 and R_D3 interleaved
-  with both centroids on the middle segment, and a dummy;
-- the eight input switches in one row, the n side the mirror image of the p
-  side;
-- pair 12 in two rows of one n-well on s12 (ABBA, rows mirrored, a dummy at
-  each end), between two rows of own-well islands for pairs 3 and 1, each
-  side split into islands placed about the same centre (pair 1 in half
-  units);
-- the 30 tail units and their dummies in one vdd well, five rows of nine,
-  each group's centroid on the array's centre.
+| Leaf | Size, um | Area, um2 | Devices | Configuration and row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| a1_core | 169.4 x 124.4 | 21150 | 468 | `a1_core`: Gm steps 30 to 18 / 18 to 6 dB | 12.00 / 12.00 dB | 11.89 / 11.93 dB | 12.02 / 12.01 dB |
+| opamp_main, opamp_cmfb | 61.4 x 142.9, 50.4 x 43.4 | 8827, 2212 | 56, 12 | `opamp_fd`: gain-bandwidth with its biquad load | 101 MHz | 85 MHz | 116 MHz |
+| comparator | 23.6 x 48.2 | 1156 | 33 | `comparator`: wrong decisions at +-100 uV, +-1 mV, +-0.5 V | 0 | 0 | 0 |
+| trim_dac | 198.4 x 52.7 | 10518 | 241 | `trim_dac`: step between codes 63 and 64 | 2.00 units | 2.00 units | 2.00 units |
 
-A vss ring of substrate taps surrounds the array. The core's own row runs its
-Gm at the three settings on the extracted netlist, biased by lofcal_bias and
-loaded by a1_load: both steps lie between 11.89 and 12.02 dB over the corners.
-The picture is made by `doc/plot_layout.py` (`make layout-png`).
+The A1 core holds, from bottom to top, the R_D array (19 segments of one
+unit, R_D1 and R_D3 interleaved about the middle segment between two
+dummies), the eight input switches with the n side the mirror image of the p
+side, pair 12 in two ABBA rows of one n-well between two rows of own-well
+islands for pairs 3 and 1, and the 30 tail units with their dummies in one
+vdd well, five rows of nine with every group's centroid on the array's
+centre. A vss ring of substrate taps surrounds it.
 
 ![A1 core layout](doc/a1_core_layout.png)
+
+The op-amp is two leaves joined by the level `spice/opamp_fd.sp`. In
+opamp_main the bias mirror's 36 fingers are interdigitated in two rows with
+the diode and every group's centroid on the centre line, the input pair is a
+cross-quad (ABBA over BAAB) with dummies in its own well, and the loads,
+output devices, nulling resistors and Miller capacitors are mirrored about
+the centre line. In opamp_cmfb the sense and reference devices are
+interdigitated (A C D B), each in a well on its source, with the tails above
+in the same order and the 33 kOhm resistors as four segments a side between
+dummies. The Miller capacitors are 1.04 pF, sized with the 0.12 pF that the
+drawing adds, so the loops in place cross where the schematic had them.
+
+![opamp_main layout](doc/opamp_main_layout.png) ![opamp_cmfb layout](doc/opamp_cmfb_layout.png)
+
+The comparator's input pair is a cross-quad of half devices with a dummy at
+each row end. The latch, reset devices, load inverters and SR latch are
+mirrored about the clock devices on the centre line, and every wire near the
+x and latch nodes is mirrored too, because 0.01 fF on one side moves the
+decision by 50 to 100 uV. The extracted comparator decides within 20 uV of
+zero at every corner.
+
+![comparator layout](doc/comparator_layout.png)
+
+The DAC's 151 unit sinks (127 for the bits, 23 for the reference diode, one
+rounding unit) sit in a 9 x 17 array inside a ring of 56 dummies, each bit
+and the reference point-symmetric about the centre unit. The outp and outn
+switches are mirror images below the array, and the bit inverters sit between
+them.
+
+![trim_dac layout](doc/trim_dac_layout.png)
+
+Each script states its finger budget, because every channel deck simulates
+every extraction and ngspice's set-up grows faster than the device count.
+The channel run at tt took 94 s by ngspice's own count with the core alone
+extracted and 129 s with all five leaves (`doc/design_notes.rst`).
 
 ## Crossed corners
 
 `make crossings` runs each block's shortest bench once at the crossings that
-the specification's ranges allow, outside CI. Its figures are in
-`doc/design_notes.rst`, and the two crossings that came closest are kept as
-rows in `signoff/lofcal_crossings.toml`, which CI runs. Every specification
-row that these short benches measure holds at all four crossings with the
-extracted core (the channel's transient benches were not run there): both
-gain steps lie between 11.83 and 12.23 dB and the attenuation at 5 MHz is at least 17.0 dB.
-One own row is still missed there and stands in `signoff/pending`: gm*R_B
-reads 1.377 at ff_cold_1v98_rchigh against the plan's budget of at most 1.365.
-Three recorded attempts (its `out_of_reach` list) did not close it, so that
-configuration ends in `SIGNOFF OPEN`.
+the specification's ranges allow, outside CI. Its figures, from a run with the
+A1 core alone extracted, are in `doc/design_notes.rst`: every specification
+row that these short benches measure held at all four crossings (the
+channel's transient benches were not run there). The two crossings that came
+closest are kept as rows in `signoff/lofcal_crossings.toml`, which CI runs
+with all five leaves extracted. There the gain steps read 12.23 and 12.11 dB
+at ff_cold_1v98_rchigh and 12.01 and 12.00 dB at ss_cold_1v98_rclow, the
+attenuation at 5 MHz is 16.9 dB at ss_cold_1v98_rclow, and the crossovers
+over f_rc are 39.7 to 61.1. One own row is still missed and stands in
+`signoff/pending`: gm*R_B reads 1.377 at ff_cold_1v98_rchigh against the
+plan's budget of at most 1.365. Three recorded attempts, each a file in
+`doc/attempts/` that its `out_of_reach` list names, did not close it, so
+that configuration ends in `SIGNOFF OPEN`.
 
 ## Use
 
@@ -156,7 +206,7 @@ Two commands do everything, set-up included:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic for d_cosim, runs the whole channel at tt (calibration, then 30, 18, 6, 18, 30 dB), prints its figures and writes a waveform plot to `build/channel_tt.png`. `make sim CORNER=ss_cold` runs another corner. |
-| `make test` | builds everything from source (the logic for d_cosim and the A1 core's GDS), runs the tests of our own measurement code, then `signoff run` on each configuration in `signoff/` (`lofcal_baseband`, `a1_core`, `lofcal_crossings`), and prints `signoff/pending`. |
+| `make test` | builds everything from source (the logic for d_cosim and the five leaves' GDS), runs the tests of our own measurement code and bench copies, then `signoff run` on each configuration in `signoff/` side by side (`lofcal_baseband`, `a1_core`, `opamp_fd`, `trim_dac`, `comparator`, `lofcal_crossings`), prints each run's output in that order, and prints `signoff/pending`. |
 
 `make flow` runs the OpenROAD flow on lofcal_ctrl alone into `build/flow`,
 and `make plots` redraws the datasheet's curves from a sign-off run's folders.
@@ -173,11 +223,11 @@ failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | blocks rc_pole, lofcal_bias, a1_core, a1_switch_drive, a1_load, trim_dac, opamp_fd, comparator; levels tow_thomas and lofcal_channel |
+| `spice/` | leaves rc_pole, lofcal_bias, a1_core, a1_switch_drive, a1_sink, a1_cmfb, trim_dac, opamp_main, opamp_cmfb, comparator; levels opamp_fd, a1_load, tow_thomas and lofcal_channel, none of them with an ideal element |
 | `rtl/` | lofcal_ctrl, its d_cosim wrapper, and the real-number model lofcal_channel_model |
 | `flow/` | the OpenROAD flow's configuration, constraints, hooks and run script for lofcal_ctrl |
-| `layout/` | the A1 core's layout script |
-| `benches/` | the ngspice decks, the command benches (trim drift, model, logic, flow) with their testbenches, the measurement code and the crossed-corner configuration and script |
+| `layout/` | one Magic script a drawn leaf, and the painting helpers they share |
+| `benches/` | the ngspice decks, the product levels that they include (`levels.sp`) and the copies with loop probes for the benches that break or drive a loop (`probed.sp`), the command benches (trim drift, model, logic, flow) with their testbenches, the measurement code and the crossed-corner configuration and script |
 | `signoff/` | the configurations, the exact copy of the locked limits, the pending list |
-| `tests/` | tests of the measurement code, inputs written for them (`cases/`), planted faults (`faults/`) |
-| `doc/` | datasheet, design review, design notes, plot scripts and their pictures |
+| `tests/` | tests of the measurement code and of the bench copies against the levels, inputs written for them (`cases/`), planted faults (`faults/`) |
+| `doc/` | datasheet, design review, design notes, the records of attempts at an unmet row (`attempts/`), plot scripts and their pictures |
