@@ -38,13 +38,9 @@ set ip0 = "$&tmp"
 let tmp = i(vmn)
 set in0 = "$&tmp"
 
-alter vd0 dc = $supply
-alter vd1 dc = $supply
-alter vd2 dc = $supply
-alter vd3 dc = $supply
-alter vd4 dc = $supply
-alter vd5 dc = $supply
-alter vd6 dc = $supply
+foreach bit 0 1 2 3 4 5 6
+  alter vd$bit dc = $supply
+end
 op
 let tmp = i(vmp)
 set ip127 = "$&tmp"
@@ -58,12 +54,9 @@ set ip63 = "$&tmp"
 let tmp = i(vmn)
 set in63 = "$&tmp"
 
-alter vd0 dc = 0
-alter vd1 dc = 0
-alter vd2 dc = 0
-alter vd3 dc = 0
-alter vd4 dc = 0
-alter vd5 dc = 0
+foreach bit 0 1 2 3 4 5
+  alter vd$bit dc = 0
+end
 alter vd6 dc = $supply
 op
 let tmp = i(vmp)
@@ -79,12 +72,9 @@ let tmp = i(vmn)
 set inc = "$&tmp"
 
 alter vcal dc = 0
-alter vd0 dc = $supply
-alter vd1 dc = $supply
-alter vd2 dc = $supply
-alter vd3 dc = $supply
-alter vd4 dc = $supply
-alter vd5 dc = $supply
+foreach bit 0 1 2 3 4 5
+  alter vd$bit dc = $supply
+end
 alter vcm dc = 0.4
 op
 let tmp = i(vmp)

@@ -113,6 +113,7 @@ proc device {cell x y s d g {dummy 0}} {
     }
 }
 
+# Track heights over a device at yc: spec lists each track name with its offsets
 proc tracks {yc spec} {
     set d {}
     foreach {net dys} $spec {
