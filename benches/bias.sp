@@ -1,7 +1,7 @@
 lofcal_bias operating point and unit gm
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en vbp ib_op1 ib_op2 ib_cm ib_dac lofcal_bias
+xbias vdd 0 en vbp ib_op1 ib_op2 ib_cm ib_dac ib_op1_q ib_op2_q ib_cm_q ib_dac_q lofcal_bias
 
 * loads as the blocks present them
 xl1 ib_op1 ib_op1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6

@@ -4,7 +4,7 @@ trim DAC currents
 .include ../spice/lofcal_bias.sp
 vs vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en vbp ib_op1 ib_op2 ib_cm ib lofcal_bias
+xbias vdd 0 en vbp ib_op1 ib_op2 ib_cm ib ib_op1_q ib_op2_q ib_cm_q ib_dac_q lofcal_bias
 xl1 ib_op1 ib_op1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xl2 ib_op2 ib_op2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xl3 ib_cm ib_cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6

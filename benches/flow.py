@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Routed slack at the slow and fast corners and the routing violations of lofcal_ctrl, from the stock flow's reports."""
+"""Routed slack at the slow and fast corners and the routing violations of lofcal_ctrl, or with the argument iq of
+lofcal_iq_ctrl, from the stock flow's reports."""
 
 import os
 import re
@@ -13,7 +14,12 @@ from measure import BadData, report
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
-DESIGN_PATH = "sky130hd/lofcal_ctrl/base"
+# flow configuration and report path of each build, None being the single channel
+BUILDS = {
+    None: (ROOT / "flow" / "config.mk", "sky130hd/lofcal_ctrl/base"),
+    "iq": (ROOT / "flow" / "iq" / "config.mk", "sky130hd/lofcal_iq_ctrl/base"),
+}
+USAGE = "usage: flow.py [iq]  (reads $SIGNOFF_DIR)"
 BANNER = re.compile(r"^={10,}$")
 NUMBER = r"-?\d+(?:\.\d+)?"
 
@@ -123,16 +129,26 @@ def figures(reports, logs):
     }
 
 
-def run():
+def run(build=None):
+    config, design_path = BUILDS[build]
     folder = Path(os.environ["SIGNOFF_DIR"])
     work = folder / "flow"
     shutil.rmtree(work, ignore_errors=True)
     with open(folder / "flow.log", "w") as log:
-        done = subprocess.run(["sh", str(RUN_SCRIPT), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["sh", str(RUN_SCRIPT), str(work), str(config)], cwd=ROOT, stdout=log,
+                              stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BadData(f"the flow exited with {done.returncode}; see {folder / 'flow.log'}")
-    return figures(work / "reports" / DESIGN_PATH, work / "logs" / DESIGN_PATH)
+    return figures(work / "reports" / design_path, work / "logs" / design_path)
+
+
+def main(argv):
+    builds = argv[1:]
+    if len(builds) > 1 or builds and builds[0] not in BUILDS:
+        print(USAGE, file=sys.stderr)
+        return 2
+    return report(lambda: run(*builds), (OSError,))
 
 
 if __name__ == "__main__":
-    sys.exit(report(run, (OSError,)))
+    sys.exit(main(sys.argv))

@@ -1,21 +1,17 @@
 * bench frame: the channel run by its logic, zero input through 200 Ohm, 1 pF loads
 .include levels.sp
 .include logic.sp
+.include source.sp
 .param vos=0
 * the comparator's last decisions need a tight tolerance
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.5
 
 * input offset vos, then a 1 mV gain test step at the end of the run
 vd vd 0 pwl(0 0 {ttest} 0 {ttest+10n} 1m)
-eip ip0 vcm vd 0 0.5
-ein in0 vcm vd 0 -0.5
-vosp ip ip0 {vos/2}
-vosn in in0 {-vos/2}
-rsp ip inp 200
-rsn in inn 200
+xsource vd vcm inp inn source vos={vos}
 
 xchan vdd 0 en inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q lofcal_channel
 clp outp 0 1p

@@ -2,4 +2,6 @@
 .include ../spice/opamp_fd.sp
 .include ../spice/a1_load.sp
 .include ../spice/tow_thomas.sp
+.include ../spice/lofcal_path.sp
 .include ../spice/lofcal_channel.sp
+.include ../spice/lofcal_iq.sp

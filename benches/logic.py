@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Checks of lofcal_ctrl around the channel model, and its reset test, in Icarus."""
+"""Checks of lofcal_ctrl around the channel model, and its reset test, in Icarus; with the argument iq, the same
+for lofcal_iq_ctrl around two channel models."""
 
 import os
 import re
@@ -11,10 +12,19 @@ from measure import BadData, report
 
 ROOT = Path(__file__).resolve().parents[1]
 
-BENCHES = {
-    "logic_tb": ("benches/logic_tb.sv", "rtl/lofcal_channel_model.sv", "rtl/lofcal_ctrl.sv"),
-    "reset_tb": ("benches/reset_tb.sv", "rtl/lofcal_ctrl.sv"),
+# The self-checking testbench, then the reset test, of each build. None is the single channel.
+BUILDS = {
+    None: {
+        "logic_tb": ("benches/logic_tb.sv", "rtl/lofcal_channel_model.sv", "rtl/lofcal_ctrl.sv"),
+        "reset_tb": ("benches/reset_tb.sv", "rtl/lofcal_ctrl.sv"),
+    },
+    "iq": {
+        "logic_iq_tb": ("benches/logic_iq_tb.sv", "rtl/lofcal_channel_model.sv", "rtl/lofcal_iq_ctrl.sv",
+                        "rtl/lofcal_ctrl.sv"),
+        "reset_iq_tb": ("benches/reset_iq_tb.sv", "rtl/lofcal_iq_ctrl.sv", "rtl/lofcal_ctrl.sv"),
+    },
 }
+USAGE = "usage: logic.py [iq]  (reads $SIGNOFF_DIR)"
 
 CHECK = re.compile(r"check (\S+) (pass|fail (\S.*))")
 UNKNOWN = re.compile(r"unknown (\S+) ([xz]) at (\d+) ns")
@@ -98,11 +108,13 @@ def simulate(name, sources, folder):
     return done.stdout
 
 
-def run():
+def run(build=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    logs = {name: simulate(name, [ROOT / source for source in sources], folder) for name, sources in BENCHES.items()}
-    failures, misses = check_results(logs["logic_tb"])
-    unknowns = reset_results(logs["reset_tb"])
+    checks, reset = BUILDS[build]
+    logs = {name: simulate(name, [ROOT / source for source in sources], folder)
+            for name, sources in BUILDS[build].items()}
+    failures, misses = check_results(logs[checks])
+    unknowns = reset_results(logs[reset])
     for name, what in misses:
         print(f"logic miss: {name}: {what}")
     for bit, value, time in unknowns:
@@ -110,5 +122,13 @@ def run():
     return {"failures": failures, "reset_unknowns": len(unknowns)}
 
 
+def main(argv):
+    builds = argv[1:]
+    if len(builds) > 1 or builds and builds[0] not in BUILDS:
+        print(USAGE, file=sys.stderr)
+        return 2
+    return report(lambda: run(*builds), (OSError,))
+
+
 if __name__ == "__main__":
-    sys.exit(report(run, (OSError,)))
+    sys.exit(main(sys.argv))

@@ -99,12 +99,12 @@ def edges(times, values, level, after):
     return found
 
 
-def channel_figures(folder, vdd, expected_changes=4):
+def channel_figures(folder, vdd, expected_changes=4, data="channel.dat", output="vout"):
     """Figures of a channel run: calibration from en, gain changes where the selects move, and a gain test step
     in vd at the end of the run, from which the DC gain is taken. A run with gain changes must show exactly
     the number that its bench makes."""
-    table = read_table(folder / "channel.dat")
-    times, out, test = column(table, "time"), column(table, "vout"), column(table, "v(vd)")
+    table = read_table(folder / data)
+    times, out, test = column(table, "time"), column(table, output), column(table, "v(vd)")
     size = test[-1] - test[0]
     if abs(size) < 1e-6:
         raise BadData("the run has no gain test step in v(vd)")
@@ -130,6 +130,20 @@ def channel_figures(folder, vdd, expected_changes=4):
         ends = changes[1:] + [start]
         figures["step_mv"] = max(step_peak(times, out, (change,), 1e-6, min(4.4e-6, end - change))
                                  for change, end in zip(changes, ends)) * 1e3
+    return figures
+
+
+def iq_figures(folder, vdd):
+    """Figures of an I/Q pair run: each channel's as in a channel run, from its own output, and the pair's
+    calibration time and power, which the two share."""
+    figures = {}
+    for channel in ("i", "q"):
+        own = channel_figures(folder, vdd, data="iq.dat", output=f"vout_{channel}")
+        for name in ("gain_dc", "residual_uv", "step_mv"):
+            if name in own:
+                stem, _, unit = name.rpartition("_")
+                figures[f"{stem}_{channel}_{unit}"] = own[name]
+        figures.update({name: own[name] for name in ("cal_time_us", "power_mw")})
     return figures
 
 
@@ -166,7 +180,9 @@ def main(argv):
         changes = int(options[0]) if options else 4
         return report(lambda: channel_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                                               changes))
-    print("usage: measure.py channel [gain changes, default 4] | startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
+    if command == "iq" and not options:
+        return report(lambda: iq_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])))
+    print("usage: measure.py channel [gain changes, default 4] | iq | startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
     return 2
 
 

@@ -28,7 +28,7 @@ vd vd 0 dc 0 ac 1
 
 * front end: the channel's source, R_P and C_P into A1 on its own bias and load,
 * with op-amp 1's virtual grounds as zero-volt sources
-xbias vdd 0 en vbp ib_op1 ib_op2 ib_cm ib_dac lofcal_bias
+xbias vdd 0 en vbp ib_op1 ib_op2 ib_cm ib_dac ib_op1_q ib_op2_q ib_cm_q ib_dac_q lofcal_bias
 xl1 ib_op1 ib_op1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xl2 ib_op2 ib_op2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xl4 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,14 +50,14 @@ vsn sn 0 0.5
 
 * DAC unit: the DAC at code 0 and at code 127, each on its own bias, summing
 * nodes held at vcm
-xbias_d0 vdd 0 en vbp_d0 ib_op1_d0 ib_op2_d0 ib_cm_d0 ib_dac_d0 lofcal_bias
+xbias_d0 vdd 0 en vbp_d0 ib_op1_d0 ib_op2_d0 ib_cm_d0 ib_dac_d0 ib_op1_q_d0 ib_op2_q_d0 ib_cm_q_d0 ib_dac_q_d0 lofcal_bias
 xl1_d0 ib_op1_d0 ib_op1_d0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xl2_d0 ib_op2_d0 ib_op2_d0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xl3_d0 ib_cm_d0 ib_cm_d0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xdac_d0 vdd 0 ib_dac_d0 0 0 0 0 0 0 0 0 sn_d0 sp_d0 trim_dac
 vsp_d0 vcm sp_d0 0
 vsn_d0 vcm sn_d0 0
-xbias_d127 vdd 0 en vbp_d127 ib_op1_d127 ib_op2_d127 ib_cm_d127 ib_dac_d127 lofcal_bias
+xbias_d127 vdd 0 en vbp_d127 ib_op1_d127 ib_op2_d127 ib_cm_d127 ib_dac_d127 ib_op1_q_d127 ib_op2_q_d127 ib_cm_q_d127 ib_dac_q_d127 lofcal_bias
 xl1_d127 ib_op1_d127 ib_op1_d127 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xl2_d127 ib_op2_d127 ib_op2_d127 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xl3_d127 ib_cm_d127 ib_cm_d127 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
@@ -132,9 +132,9 @@ echo "channel atten_5mhz_db = $&g30_5mhz"
 * biquad: A1's input at rest, a differential current of 1 A into the summing
 * nodes, I_n - I_p
 alter @vd[acmag]=0
-alter @i.xchan.iprcmp[acmag]=0.5
-alter @i.xchan.iprcmp[acphase]=180
-alter @i.xchan.iprcmn[acmag]=0.5
+alter @i.xchan.xpath.iprcmp[acmag]=0.5
+alter @i.xchan.xpath.iprcmp[acphase]=180
+alter @i.xchan.xpath.iprcmn[acmag]=0.5
 ac dec 40 1e4 1e7
 let rt = v(outp) - v(outn)
 let rt_mag = mag(rt)

@@ -33,19 +33,19 @@ cwb b vss 10f
 xop1 vdd vss ib1 vcm sp sn p1p p1n opamp_fd
 xc1p o1p sn sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
 xc1n o1n sp sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
-xrqp o1p sn vss sky130_fd_pr__res_high_po_1p41 l=84.77
-xrqn o1n sp vss sky130_fd_pr__res_high_po_1p41 l=84.77
+xrqp o1p sn vss sky130_fd_pr__res_high_po_2p85 l=172.59
+xrqn o1n sp vss sky130_fd_pr__res_high_po_2p85 l=172.59
 
 * integrator, R2 straight
-xr2p o1p i2n vss sky130_fd_pr__res_high_po_1p41 l=84.77
-xr2n o1n i2p vss sky130_fd_pr__res_high_po_1p41 l=84.77
+xr2p o1p i2n vss sky130_fd_pr__res_high_po_2p85 l=172.59
+xr2n o1n i2p vss sky130_fd_pr__res_high_po_2p85 l=172.59
 xop2 vdd vss ib2 vcm i2p i2n p2p p2n opamp_fd
 xc2p outp i2n sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
 xc2n outn i2p sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
 
 * R_FB crossed
-xrfp outp sp vss sky130_fd_pr__res_high_po_1p41 l=84.77
-xrfn outn sn vss sky130_fd_pr__res_high_po_1p41 l=84.77
+xrfp outp sp vss sky130_fd_pr__res_high_po_2p85 l=172.59
+xrfn outn sn vss sky130_fd_pr__res_high_po_2p85 l=172.59
 
 * loop probes at each op-amp output
 vpr1p o1p p1p 0
@@ -71,12 +71,11 @@ cwib1 ib1 vss 50f
 cwib2 ib2 vss 50f
 .ends tow_thomas
 
-.subckt lofcal_channel vdd vss en inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q
+.subckt lofcal_path vdd vss vbp ib_op1 ib_op2 ib_cm ib_dac inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q
 
 * RC pole
 xpole inp inn pp pn vss rc_pole
 
-xbias vdd vss en vbp ib_op1 ib_op2 ib_cm ib_dac lofcal_bias
 xa1 vdd vss vbp pp pn vcm ser12 shu12 ser3 shu3 sp sn a1_core
 xdrive vdd vss sel12_b sel3_b ser12 shu12 ser3 shu3 a1_switch_drive
 * current injection at the summing nodes, for the A1 common-mode loop and the biquad in place
@@ -135,9 +134,7 @@ cw_sel12_b sel12_b vss 10f
 cw_sel3_b sel3_b vss 10f
 cw_cmp_clk_b cmp_clk_b vss 10f
 cw_vcm vcm vss 50f
-cw_vbp vbp vss 50f
-cw_ib_op1 ib_op1 vss 50f
-cw_ib_op2 ib_op2 vss 50f
-cw_ib_cm ib_cm vss 50f
-cw_ib_dac ib_dac vss 50f
-.ends lofcal_channel
+.ends lofcal_path
+
+* the level above, which holds the copy of lofcal_path
+.include ../spice/lofcal_channel.sp

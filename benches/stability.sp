@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 * R_FB and C1 replicas, for the biquad's own time constant at this corner
-xrref rref 0 0 sky130_fd_pr__res_high_po_1p41 l=84.77
+xrref rref 0 0 sky130_fd_pr__res_high_po_2p85 l=172.59
 vrref rref 0 dc 0.1
 xcref cref 0 sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
 vcref cref 0 dc 0 ac 1
@@ -30,7 +30,7 @@ alter vcref acmag=0
 * Middlebrook's combination of the two injections, T = (Tv*Ti - 1)/(Tv + Ti + 2), is Tian's loop gain.
 * the A1 common-mode loop is broken inside a1_load, between its sinks and its pins
 foreach index 1 2 3 4 5
-    set bq = xchan.xtt
+    set bq = xchan.xpath.xtt
     if $index = 1
       set loop = opamp1
       set mode = 1
@@ -61,7 +61,7 @@ foreach index 1 2 3 4 5
     end
     if $index = 5
       set loop = a1_cm
-      set bq = xchan
+      set bq = xchan.xpath
       set mode = 0
       set vprobe = xload.vprobe
       set iprobe = iprcm

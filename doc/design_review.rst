@@ -295,9 +295,9 @@ Third review: past the first release
 With the single channel signed off and its A1 core drawn, the plan's next
 parts were read against the netlists and benches: probes out of the product
 netlists, the op-amp, comparator and DAC drawn, the I/Q pair with one bias
-and one controller, and the large-signal figures. R22, R23, R27 and R28 belong
-to the pair and the blocker work, which are not built yet; they are kept here
-so that those parts start from them.
+and one controller, and the large-signal figures. R22, R23 and R28 belong to
+the pair, which is built and held by the rows of ``signoff/lofcal_iq.toml``.
+R27 belongs to the blocker work, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -316,8 +316,10 @@ so that those parts start from them.
      - serious
      - The pair's offset run reads the residuals only, and the gain steps
        are read in a zero-input run of their own.
-     - The pair's ``iq`` and ``iq_offset`` rows at the three corners, not
-       built yet (``signoff/pending``).
+     - ``iq_offset_residual_i`` and ``iq_offset_residual_q`` (calibration
+       only, +10 mV at I and -10 mV at Q) and ``iq_residual_i``,
+       ``iq_residual_q``, ``iq_step_i`` and ``iq_step_q`` (zero input, gain
+       changes), each at the three corners.
    * - R23
      - One channel's -3 dB frequency spreads with sigma = 0.27 %, so I and Q
        differ in phase at 1.92 MHz with sigma near 0.55 degree and the worst
@@ -325,8 +327,12 @@ so that those parts start from them.
      - serious
      - Each channel's -3 dB frequency budgeted at sigma <= 0.18 %, with area
        spent on the biquad's passives and the op-amps' bias mirrors.
-     - The phase row of the pair's mismatch run with each channel's
-       f(-3 dB) printed beside it, not built yet (``signoff/pending``).
+     - ``iq_phase_imbalance`` in the ``iq_ac`` mismatch run (20 samples at
+       tt, every sample within 1 degree), with each channel's f(-3 dB) and
+       the stretch row ``iq_bandwidth_imbalance`` printed beside it. R_P is
+       drawn 5.73 um wide and R_FB, R2 and R_Q 2.85 um wide, because the
+       resistors set most of the spread (design notes, "Where the I/Q
+       imbalance comes from").
    * - R24
      - The model bench drives the biquad through zero-amp sources in
        lofcal_channel and dcop reads a probe in a1_load, so moving the
@@ -384,4 +390,10 @@ so that those parts start from them.
      - moderate
      - The two-channel logic gets its own testbench cases, Icarus reset test
        and flow, each as its own row.
-     - Those rows, not built yet (``signoff/pending``).
+     - ``logic_iq_bench`` (29 checks, among them each channel's own search,
+       one gain edge for both and both registers reset), ``logic_iq_reset``
+       (every output bit of lofcal_iq_ctrl, d_i and d_q included), and
+       ``flow_iq_slack_slow``, ``flow_iq_slack_fast`` and
+       ``flow_iq_violations``. The planted fault
+       ``fault_sar_keep_inverted_iq`` runs the keep fault against the
+       two-channel testbench.

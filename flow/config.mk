@@ -1,26 +1,9 @@
 # lofcal_ctrl through the stock OpenROAD flow (ORFS), sky130hd
 
-FLOW_DIR    := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
-HD_LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+include $(dir $(lastword $(MAKEFILE_LIST)))common.mk
 
-export DESIGN_NAME = lofcal_ctrl
-export PLATFORM    = sky130hd
-
+export DESIGN_NAME   = lofcal_ctrl
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/lofcal_ctrl.sv
-export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
-
-# The flow reads the period for ABC from the SDC as picoseconds, and ours is
-# in nanoseconds, so we give it here.
-export ABC_CLOCK_PERIOD_IN_PS = 1000000
-
-# Timing corners
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-ifeq ($(wildcard $(SLOW_LIB_FILES)),)
-  $(error no sky130_fd_sc_hd Liberty under PDK_ROOT='$(PDK_ROOT)')
-endif
 
 # Floorplan
 # The cells take about 35 % of the 70 um core, which holds two pitches of the
@@ -28,24 +11,3 @@ endif
 export DIE_AREA      = 0 0 90 90
 export CORE_AREA     = 10 10 80 80
 export PLACE_DENSITY = 0.5
-
-# Timing repair
-# The SDC is read again once the tree is built, so that the port delays count
-# from its mean arrival, and setup and hold are repaired after that.
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
-export HOLD_SLACK_MARGIN      = 0.1
-export TNS_END_PERCENT        = 100
-
-# The flow unsets SDC_FILE before the hook runs, so the hook reads this one.
-export LOFCAL_SDC := $(SDC_FILE)
-
-# Tie cell spacing, before every legalisation
-export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/tie_padding.tcl
-export PRE_CTS_TCL          = $(FLOW_DIR)/tie_padding.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/tie_padding.tcl
-
-# The stock report gives the worst slack over both corners only.
-export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
-
-export NUM_CORES = 2

@@ -1,4 +1,4 @@
-# lofcal_ctrl at 1 MHz
+# lofcal_ctrl and lofcal_iq_ctrl at 1 MHz
 
 source /opt/signoff/sdc.tcl
 
@@ -22,8 +22,8 @@ set outside [at_mean_arrival clk]
 # cmp_q is launched by the strobe on a rising edge and read on the next falling
 # edge. The comparator gets 400 ns of that half period, and its SR latch holds
 # cmp_q through the reset until the next strobe.
-set_input_delay {*}$outside -max 400 [get_ports cmp_q]
-set_input_delay {*}$outside -min 0 [get_ports cmp_q]
+set_input_delay {*}$outside -max 400 [get_ports cmp_q*]
+set_input_delay {*}$outside -min 0 [get_ports cmp_q*]
 
 # Asynchronous inputs
 # en clears the two reset flops and gain enters a two-flop synchroniser. Both

@@ -1,24 +1,33 @@
-// Offset calibration and gain control for one baseband channel.
+// Offset calibration and gain control for one baseband channel, or for the
+// I/Q pair with CHANNELS = 2.
 // After en is released, we wait three cycles and then run a 7-bit
-// successive-approximation search on the trim DAC, strobing the comparator
-// on a rising edge and deciding each bit on the falling edge that follows.
+// successive-approximation search on each channel's trim DAC, strobing the
+// comparators on a rising edge and deciding each bit on the falling edge that
+// follows. The channels share the schedule, cal, done and the gain selects,
+// and each keeps its own search register and comparator input.
 // Every decision is followed by an extra cycle of settling because the
 // biquad rings after each code step. When the search ends, cal drops at
 // once, while done and the release of sel12/sel3 to a filtered copy of gain
 // wait two more cycles for the rounding unit's step to settle.
 
-module lofcal_ctrl (
-    input  logic       clk,
-    input  logic       en,
-    input  logic [1:0] gain,
-    input  logic       cmp_q,
-    output logic [6:0] d,
-    output logic       cal,
-    output logic       cmp_clk,
-    output logic       sel12,
-    output logic       sel3,
-    output logic       done
+module lofcal_ctrl #(
+    parameter int CHANNELS = 1  // 1, or 2 for I (channel 0) and Q (channel 1)
+) (
+    input  logic                  clk,
+    input  logic                  en,
+    input  logic [1:0]            gain,
+    input  logic [CHANNELS-1:0]   cmp_q,
+    output logic [7*CHANNELS-1:0] d,
+    output logic                  cal,
+    output logic                  cmp_clk,
+    output logic                  sel12,
+    output logic                  sel3,
+    output logic                  done
 );
+
+  if (CHANNELS != 1 && CHANNELS != 2) begin : channels_check
+    $error("lofcal_ctrl: CHANNELS must be 1 or 2");
+  end
 
   // Reset release
   logic en_meta, rst_n;
@@ -63,20 +72,24 @@ module lofcal_ctrl (
   assign cmp_clk = strobe_rise ^ strobe_fall;
 
   // Search
-  logic [6:0] code, trial;
-  logic       finished;
+  // One trial bit walks down for every channel, and each channel keeps or
+  // clears it in its own code.
+  logic [CHANNELS-1:0][6:0] code;
+  logic [6:0]               trial;
+  logic                     finished;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       strobe_fall <= 1'b0;
-      code        <= 7'b1000000;
+      code        <= {CHANNELS{7'b1000000}};
       trial       <= 7'b1000000;
       finished    <= 1'b0;
     end else begin
       strobe_fall <= strobe_rise;
       if (cmp_clk && !finished) begin
-        // Keep the trial bit while the output is still positive.
-        code  <= (cmp_q ? code : code & ~trial) | (trial >> 1);
+        for (int k = 0; k < CHANNELS; k++)
+          // Keep the trial bit while the output is still positive.
+          code[k] <= (cmp_q[k] ? code[k] : code[k] & ~trial) | (trial >> 1);
         trial <= trial >> 1;
         if (trial[0]) finished <= 1'b1;
       end

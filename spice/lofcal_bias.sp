@@ -1,5 +1,5 @@
-* constant-gm bias for A1, op-amps, CMFB and trim DAC
-.subckt lofcal_bias vdd vss en vbp ib_op1 ib_op2 ib_cm ib_dac
+* constant-gm bias for A1, op-amps, CMFB and trim DAC of the I and Q channels
+.subckt lofcal_bias vdd vss en vbp ib_op1 ib_op2 ib_cm ib_dac ib_op1_q ib_op2_q ib_cm_q ib_dac_q
 
 * beta multiplier, K = 4
 * unit pMOS is A1's input unit: gm/Id near 15 at 10 uA, well on its own source
@@ -42,16 +42,20 @@ xm10 g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xm11 gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm12 x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 10 uA sinks for the op-amps and the A1 CMFB
+* 10 uA sinks for the op-amps and the A1 CMFB, I channel then Q channel
 xm13 ib_op1 gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xm14 ib_op2 gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xm15 ib_cm gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm13q ib_op1_q gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm14q ib_op2_q gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm15q ib_cm_q gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * tail reference: A1's tails copy this long device, so their current follows the core
 * despite their larger drain-source voltage
 xm17 vbp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xm18 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5 $ Vdsat about 0.1 V, finger as A1's tail unit
 xm19 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 10 uA source for the trim DAC, from the tail reference so the DAC tracks gm
+* 10 uA sources for the trim DACs, from the tail reference so the DAC tracks gm
 xm16 ib_dac vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
+xm16q ib_dac_q vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.5
 .ends lofcal_bias

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import flow  # noqa: E402
 from measure import BadData, report  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 REPORTS = ("6_finish_corners.rpt", "6_finish.rpt", "5_route_drc.rpt", "drt_antennas.log", "5_2_route.log")
 
@@ -121,3 +123,58 @@ def test_failing_flow_fails(tmp_path, monkeypatch, capsys):
     assert report(flow.run, (OSError,)) == 1
     assert "exited with 3" in capsys.readouterr().err
     assert "placement failed" in (tmp_path / "flow.log").read_text()
+
+
+# builds
+
+# A stand-in for flow/run.sh that files the case reports under the design that its configuration names.
+FAKE_FLOW = f"""#!/bin/sh
+set -eu
+design=$(sed -n 's/^export DESIGN_NAME *= *//p' "$2")
+echo "$2" > "$1.config"
+mkdir -p "$1/reports/sky130hd/$design/base" "$1/logs/sky130hd/$design/base"
+cd {CASES}
+cp 6_finish_corners.rpt 6_finish.rpt 5_route_drc.rpt drt_antennas.log "$1/reports/sky130hd/$design/base/"
+cp 5_2_route.log "$1/logs/sky130hd/$design/base/"
+"""
+
+
+@pytest.mark.parametrize("build, config", [(None, "flow/config.mk"), ("iq", "flow/iq/config.mk")])
+def test_each_build_runs_its_own_configuration(tmp_path, monkeypatch, build, config):
+    script = tmp_path / "run.sh"
+    script.write_text(FAKE_FLOW)
+    monkeypatch.setattr(flow, "RUN_SCRIPT", script)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = flow.run(build)
+    assert figures["slack_slow_ns"] == pytest.approx(-0.2153, abs=1e-9)
+    assert figures["violations"] == 5
+    assert (tmp_path / "flow.config").read_text().strip() == str(ROOT / config)
+
+
+def test_reports_of_the_other_design_fail(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text(FAKE_FLOW.replace("design=$(sed", "design=lofcal_ctrl; true $(sed"))
+    monkeypatch.setattr(flow, "RUN_SCRIPT", script)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(BadData):
+        flow.run("iq")
+
+
+def test_usage_errors_fail(tmp_path, monkeypatch, capsys):
+    script = tmp_path / "run.sh"
+    script.write_text('#!/bin/sh\ntouch "$1.ran"\n')
+    monkeypatch.setattr(flow, "RUN_SCRIPT", script)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for argv in (["flow.py", "nokit"], ["flow.py", "iq", "iq"], ["flow.py", ""]):
+        assert flow.main(argv) == 2
+        assert "usage" in capsys.readouterr().err
+    assert not (tmp_path / "flow.ran").exists()
+
+
+def test_run_script_usage_errors_fail(tmp_path):
+    script = ROOT / "flow" / "run.sh"
+    for args in ([], [str(tmp_path / "work"), str(tmp_path / "nokit.mk")], ["a", "b", "c"]):
+        done = subprocess.run(["sh", str(script), *args], capture_output=True, text=True)
+        assert done.returncode == 2
+        assert done.stderr
+    assert not (tmp_path / "work").exists()

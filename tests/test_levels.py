@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "levels"
-LEVELS = ("opamp_fd", "a1_load", "tow_thomas", "lofcal_channel")
+LEVELS = ("opamp_fd", "a1_load", "tow_thomas", "lofcal_path")
 
 # element letters that have no place in a product subcircuit (plain capacitors are wire loads)
 IDEAL = set("vieghfblr")

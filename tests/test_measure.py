@@ -154,6 +154,46 @@ def test_channel_needs_its_gain_test(tmp_path):
         measure.channel_figures(tmp_path, 1.8)
 
 
+def iq_files(folder, offsets=(0.2e-3, -0.4e-3), glitches=(0.0, 0.0)):
+    """A pair run as channel_files makes it, with each channel's own offset and glitch at the second change."""
+    channel_files(folder, offset=offsets[0], glitch=glitches[0])
+    table = measure.read_table(folder / "channel.dat")
+    times = table["time"]
+    out_q = [31.6 * (offsets[1] + vd) + (glitches[1] if CHANGES[1] < t < CHANGES[1] + 0.2e-6 else 0.0)
+             for t, vd in zip(times, table["v(vd)"])]
+    names = ["time", "vout_i", "vout_q", "v(vd)", "v(en)", "v(done)", "v(sel12)", "v(sel3)", "idd"]
+    rows = zip(times, table["vout"], out_q, *(table[name] for name in names[3:]))
+    return write(folder / "iq.dat", names, rows)
+
+
+def test_iq_figures_keep_each_channel_apart(tmp_path):
+    iq_files(tmp_path)
+    figures = measure.iq_figures(tmp_path, 1.8)
+    assert figures["residual_i_uv"] == pytest.approx(200, rel=1e-6)
+    assert figures["residual_q_uv"] == pytest.approx(-400, rel=1e-6)
+    assert figures["gain_i_dc"] == pytest.approx(31.6, rel=1e-6)
+    assert figures["cal_time_us"] == pytest.approx(17, abs=0.02)
+    assert figures["power_mw"] == pytest.approx(3.24, rel=1e-6)
+
+    # the channels swapped, so neither figure can come from the other's output
+    iq_files(tmp_path, offsets=(-0.4e-3, 0.2e-3), glitches=(-6e-3, 3e-3))
+    figures = measure.iq_figures(tmp_path, 1.8)
+    assert figures["residual_i_uv"] == pytest.approx(-400, rel=1e-6)
+    assert figures["residual_q_uv"] == pytest.approx(200, rel=1e-6)
+    assert figures["step_i_mv"] == pytest.approx(6, rel=1e-6)
+    assert figures["step_q_mv"] == pytest.approx(3, rel=1e-6)
+
+
+def test_iq_figures_need_both_outputs(tmp_path):
+    path = iq_files(tmp_path)
+    path.write_text(path.read_text().replace("vout_q", "vout_x", 1))
+    with pytest.raises(measure.BadData):
+        measure.iq_figures(tmp_path, 1.8)
+    (tmp_path / "iq.dat").unlink()
+    with pytest.raises(measure.BadData):
+        measure.iq_figures(tmp_path, 1.8)
+
+
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(measure.BadData):
         measure.read_table(tmp_path / "absent.dat")
@@ -173,6 +213,8 @@ def test_main_fails_without_its_folder(monkeypatch, capsys):
     assert measure.main(["measure.py", "channel", "two"]) == 2
     assert measure.main(["measure.py", "channel", "0"]) == 2
     assert measure.main(["measure.py", "startup", "2"]) == 2
+    assert measure.main(["measure.py", "iq", "4"]) == 2
+    assert measure.main(["measure.py", "iq"]) == 1
 
 
 # trim drift
