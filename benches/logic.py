@@ -96,7 +96,8 @@ def reset_results(log):
 def simulate(name, sources, folder):
     """Compile and run one testbench, keeping both logs in the folder, and return what it printed."""
     program = folder / f"{name}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(program), *map(str, sources)],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", name, "-o", str(program),
+                            *map(str, sources)],
                            cwd=folder, capture_output=True, text=True)
     (folder / f"{name}_build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:

@@ -4,77 +4,26 @@
 
 module reset_tb;
 
-  localparam int CYCLES = 20;
+  localparam int CODE_BITS = 7;
 
-  logic clk = 1'b0;
-  logic en;
-  logic [1:0] gain = 2'bxx;
+  `include "reset_checks.svh"
+
   logic cmp_q = 1'bx;
-
   logic [6:0] d;
-  logic cal, cmp_clk, sel12, sel3, done;
 
   lofcal_ctrl dut (
       .clk(clk), .en(en), .gain(gain), .cmp_q(cmp_q), .d(d), .cal(cal), .cmp_clk(cmp_clk), .sel12(sel12),
       .sel3(sel3), .done(done)
   );
 
-  // 1 MHz, first rising edge at 500 ns
-  initial begin
-    #500;
-    forever begin
-      clk = 1'b1;
-      #500;
-      clk = 1'b0;
-      #500;
-    end
-  end
+  assign outputs = {d, cal, cmp_clk, sel12, sel3, done};
 
-  // en is declared without an initialiser, so it starts unknown, and is driven low at 1 ns, once every
-  // flop waits on its edges. An initialiser would set it without an event, and the asynchronous reset
-  // would not fire before the first clock edge. The count below shows that the fall was seen in time.
-  int en_falls = 0;
-
-  initial #1 en = 1'b0;
-
-  always @(negedge en) if ($realtime < 500.0) en_falls++;
-
-  // Unknown output bits, each reported once
-  logic [11:0] seen = '0;
-  int unknowns = 0;
-
-  function automatic string bit_name(input int index);
-    case (index)
-      4: return "cal";
-      3: return "cmp_clk";
-      2: return "sel12";
-      1: return "sel3";
-      0: return "done";
-      default: return $sformatf("d[%0d]", index - 5);
-    endcase
+  function automatic string code_bit_name(input int index);
+    return $sformatf("d[%0d]", index);
   endfunction
 
-  task automatic sample;
-    logic [11:0] outputs;
-    outputs = {d, cal, cmp_clk, sel12, sel3, done};
-    for (int i = 0; i < 12; i++)
-      if ((outputs[i] !== 1'b0 && outputs[i] !== 1'b1) && !seen[i]) begin
-        seen[i] = 1'b1;
-        unknowns++;
-        $display("unknown %s %b at %.0f ns", bit_name(i), outputs[i], $realtime);
-      end
-  endtask
-
-  // 1 ns after en falls, midway to the first edge, then 1 ns after every edge
   initial begin
-    #2 sample;
-    #248 sample;
-    repeat (2 * CYCLES) begin
-      @(clk);
-      #1 sample;
-    end
-    $display("en_falls %0d", en_falls);
-    $display("reset_unknowns = %0d", unknowns);
+    run_samples;
     $finish;
   end
 
