@@ -3,6 +3,8 @@ channel gain, gain steps and attenuation at 5 MHz
 .include frame_static.sp
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+* KLU solves each operating point in about a third of the time, with the same figures
+.options klu
 
 .control
 set wr_singlescale

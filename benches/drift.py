@@ -19,6 +19,8 @@ DECK = """trim drift
 .include {root}/benches/frame_static.sp
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
+* KLU solves each operating point in about a third of the time, with the same figures
+.options klu
 
 .control
 * The code and cal are static sources in the frame, so the search alters them

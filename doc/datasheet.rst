@@ -141,7 +141,7 @@ mismatch column gives the range of the 20 samples.
      - -317 uV
      - -271 uV
      - -220 uV
-     - -344 to 185 uV
+     - -344 to 129 uV
      - +-1000 uV
      - channel
      - extracted leaves
@@ -154,15 +154,15 @@ mismatch column gives the range of the 20 samples.
      - channel_offset
      - extracted leaves
    * - Output step at a gain change, zero input, after trim
-     - 0.37 mV
+     - 0.36 mV
      - 0.44 mV
      - 0.53 mV
-     - 0.42 to 0.46 mV
+     - 0.42 to 0.45 mV
      - 10 mV max
      - channel
      - extracted leaves
    * - DC gain at the 30 dB setting
-     - 30.2
+     - 30.3
      - 31.0
      - 31.0
      -
@@ -173,7 +173,7 @@ mismatch column gives the range of the 20 samples.
      - 11.89 dB
      - 12.00 dB
      - 12.02 dB
-     - 11.69 to 12.15 dB
+     - 11.70 to 12.25 dB
      - 11.5 to 12.5 dB
      - ac
      - extracted leaves
@@ -181,22 +181,22 @@ mismatch column gives the range of the 20 samples.
      - 11.93 dB
      - 12.00 dB
      - 12.01 dB
-     - 11.86 to 12.05 dB
+     - 11.82 to 12.10 dB
      - 11.5 to 12.5 dB
      - ac
      - extracted leaves
    * - -3 dB frequency at 30 dB
-     - 1.62 MHz
+     - 1.61 MHz
      - 1.98 MHz
-     - 2.49 MHz
+     - 2.50 MHz
      -
      -
      - ac
      - extracted leaves
    * - Attenuation at 5 MHz against DC, 30 dB
-     - 19.0 dB
+     - 18.9 dB
      - 24.9 dB
-     - 30.1 dB
+     - 30.2 dB
      -
      - 15 dB min
      - ac
@@ -226,23 +226,23 @@ mismatch column gives the range of the 20 samples.
      - channel
      - extracted leaves
    * - Bias start-up after enable
-     - 0.09 us
-     - 0.11 us
-     - 0.12 us
+     - 0.13 us
+     - 0.16 us
+     - 0.18 us
      -
      - 5 us max
      - startup
      - extracted leaves
    * - Bias start-up after the supply ramp
-     - 0.81 us
-     - 0.91 us
+     - 0.88 us
+     - 0.96 us
      - 1.00 us
      -
      - 5 us max
      - startup
      - extracted leaves
    * - Phase margin, op-amp 1 and 2 loops in place
-     - 83.0 deg
+     - 82.7 deg
      -
      -
      -
@@ -261,7 +261,7 @@ mismatch column gives the range of the 20 samples.
      -
      -
      -
-     - -357 to 359 uV
+     - -310 to 434 uV
      - +-1000 uV
      - drift
      - extracted leaves
@@ -288,7 +288,7 @@ from the release (edge 0).
      - Action
    * - 0 to 3
      - Wait for the bias and the filter to settle (the bias starts within
-       0.12 us, and the filter needs about 1.3 us at ss_cold).
+       0.18 us, and the filter needs about 1.3 us at ss_cold).
    * - 3, 5, 7 ... 15
      - Strobe the comparator for bits 6 down to 0. Each bit is decided on the
        falling edge that follows, 0.5 us later, and kept while the output is
@@ -312,7 +312,7 @@ Power-up and enable
 
 Hold en low while vdd ramps, so the logic is in reset and the channel powered
 down. Raise en once vdd is within its range and the clock runs. The bias starts
-within 0.12 us of en at every corner (``startup`` bench), and own row
+within 0.18 us of en at every corner (``startup`` bench), and own row
 ``startup_enable_search`` holds this to 2.5 us, because the first strobe can
 come 4.0 us after en. With en tied to the supply, the bias starts on its own
 and settles within 1.00 us of the start of a 1 us ramp. Toggling en low and
@@ -390,11 +390,11 @@ extracted.
      - ss_cold
      - ff_hot
    * - Gain at 30 dB, model / transistors
-     - 29.830 / 29.832 dB
-     - 29.595 / 29.597 dB
-     - 29.807 / 29.802 dB
+     - 29.831 / 29.832 dB
+     - 29.628 / 29.630 dB
+     - 29.773 / 29.768 dB
    * - Difference (limit 0.5 dB)
-     - 0.002 dB
+     - 0.001 dB
      - 0.002 dB
      - 0.004 dB
    * - Step 30 to 18 dB, model / transistors
@@ -407,20 +407,20 @@ extracted.
      - 12.01 / 12.01 dB
    * - -3 dB frequency, model / transistors
      - 1.969 / 1.977 MHz
-     - 1.611 / 1.617 MHz
-     - 2.479 / 2.491 MHz
+     - 1.605 / 1.611 MHz
+     - 2.490 / 2.502 MHz
    * - Attenuation at 5 MHz, model / transistors
-     - 25.30 / 24.92 dB
-     - 30.47 / 30.11 dB
-     - 19.42 / 19.00 dB
+     - 25.30 / 24.93 dB
+     - 30.57 / 30.20 dB
+     - 19.32 / 18.90 dB
    * - Parameters: F_POLE, F0, Q
      - 2.05 MHz, 1.83 MHz, 1.07
-     - 1.71 MHz, 1.49 MHz, 1.07
-     - 2.53 MHz, 2.30 MHz, 1.08
+     - 1.70 MHz, 1.48 MHz, 1.07
+     - 2.54 MHz, 2.31 MHz, 1.08
    * - Parameters: Gm at 30 dB, RT, I_UNIT
      - 1.568 mS, 19.78 kOhm, 424 nA
-     - 1.390 mS, 21.72 kOhm, 305 nA
-     - 1.763 mS, 17.54 kOhm, 559 nA
+     - 1.390 mS, 21.80 kOhm, 305 nA
+     - 1.763 mS, 17.48 kOhm, 559 nA
    * - Calibration sweep: 45 offsets, failures, worst residual
      - 0 failures, 270 uV
      - 0 failures, 220 uV
@@ -442,8 +442,8 @@ Calibration logic
 
 lofcal_ctrl passes the kit's stock OpenROAD flow on sky130hd (``flow`` bench,
 ``flow/run.sh``) with the slow and fast Liberty corners and a 5 % derate. It
-routes with no DRC or antenna violation in a 90 x 90 um die (1657 um2 of cells,
-35 % of the core). The worst slack is 0.31 ns at the slow corner and
+routes with no DRC or antenna violation in a 90 x 90 um die (1669 um2 of cells,
+35 % of the core). The worst slack is 0.37 ns at the slow corner and
 0.10 ns at the fast corner. Both are removal checks of the reset
 flops, which behave like hold checks. Setup paths inside the clock have about
 97 ns to spare against the 400 ns given to the analog side on each port. Its

@@ -391,6 +391,117 @@ CI time with the drawn leaves
    1.004 us after the ramp at ss_cold), far inside their 2.5 and 5 us
    limits.
 
+I/Q pair
+--------
+
+One bias for two signal paths
+   lofcal_channel held the bias and the whole signal path in one level, so a
+   pair of two channels would have held two biases. The bias's own mismatch
+   moves a channel's whole gain (sigma 0.22 dB at 30 dB in the mismatch run),
+   and two biases would put that spread between I and Q. The signal path is
+   now the level lofcal_path, whose ports take vbp and the four bias currents.
+   lofcal_channel is lofcal_bias and one lofcal_path, and lofcal_iq is
+   lofcal_bias and two. lofcal_bias has a second set of current outputs (both
+   op-amps, the A1 CMFB and the DAC) for the Q channel, which the single
+   channel leaves open, so they carry no current there. The ``stability``,
+   ``model`` and ``dcop`` benches reach the probes through ``xchan.xpath``,
+   and ``benches/probed.sp`` holds a copy of lofcal_path with the
+   summing-node injection in place of the copy of lofcal_channel. With the
+   old filter resistors the single channel read exactly as before at tt: gain
+   steps 12.001 and 12.001 dB, attenuation at 5 MHz 24.92 dB, DC gain 31.016,
+   residual -270.56 uV, output step 0.437 mV, calibration 18.303 us and power
+   3.2131 mW (``signoff sim signoff/lofcal_baseband.toml ac channel --corner
+   tt``, extracted leaves).
+
+KLU in the benches
+   ngspice's default solver spent most of each run in the operating points:
+   a pair sample of ``iq_ac`` took about 40 s for each of its three sweeps,
+   nearly all of it in the sweep's operating point, so the number of ac points
+   hardly mattered. With ``.options klu`` the same sweeps took 13 s each, and
+   every figure agreed to the last digit printed. The decks that solve
+   operating points, sweeps and transients of the extracted channel therefore
+   use KLU: the channel frame (``channel``, ``channel_offset``,
+   ``channel_gain18``), ``ac``, ``stability``, ``iq_ac`` and the decks of the
+   ``drift`` and ``model`` benches. ``noise`` keeps the default solver, because
+   KLU breaks .noise.
+
+   Side by side at tt, two runs at once, the ``channel`` bench gave the same
+   figures to every digit printed with both solvers (residual -270.56 uV,
+   output step 0.43681 mV, calibration 18.303 us, power 3.2131 mW, DC gain
+   31.017) in 168 s with KLU against 225 s. All 34 runs of the channel frame
+   (three corners, the 20-sample mismatch run and every offset) then converged
+   with KLU and met their rows. The ``ac`` bench gave the default solver's
+   figures to seven digits at the three corners (DC gain 31.0165, 30.3038 and
+   30.7905, steps 12.0008 and 12.0011 dB at tt), and @KLU_MORE@
+
+   The pair's transient decks keep the default solver. With KLU their
+   operating point at ss_cold failed dynamic gmin, true gmin and source
+   stepping, and ngspice fell back to its transient operating point. The
+   ``iq`` deck came through that way, but ``iq_offset`` had not finished after
+   30 minutes. A 1e15 Ohm shunt on every node (``rshunt``) let KLU's gmin
+   stepping converge for ``iq_offset`` but not for ``iq`` at the same corner,
+   so we did not rely on it. With the default solver both converge at once,
+   and ``iq_offset`` at ss_cold takes 8 min alone.
+
+Where the I/Q imbalance comes from
+   With one bias and one controller, I and Q differ only in what each channel
+   owns. We ran one channel's mismatch run at tt again with each group's
+   mismatch removed in turn (scratch copies of the ``ac`` deck that also print
+   the phase at 1.92 MHz, extracted leaves). The table gives the share of the
+   spread that each group carried:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Phase at 1.92 MHz, sigma
+        - f(-3 dB), sigma
+      * - every resistor and capacitor of the filter
+        - 0.174 deg
+        - 0.209 %
+      * - R_P alone, 1.41 x 6.59 um a side
+        - 0.174 deg
+        - 0.185 %
+      * - R_FB, R2 and R_Q, 1.41 x 84.77 um (by hand from the kit's spread)
+        - 0.11 deg
+        - 0.17 %
+      * - C_P, C1 and C2 (by hand)
+        - 0.004 deg or less
+        - 0.005 % or less
+      * - the op-amps' bias mirrors inside opamp_main
+        - 0.101 deg
+        - 0.023 %
+      * - lofcal_bias's sinks for the two op-amps
+        - 0.031 deg
+        - 0.009 %
+      * - all of lofcal_bias, whose core I and Q share in the pair
+        - 0.105 deg
+        - 0.031 %
+
+   Twenty samples give each figure to about 15 %, which is why the filter's
+   resistors together read no more than R_P alone.
+
+   The kit's poly resistor varies with sigma = 2.06 % / sqrt(W L) in its
+   body, so R_P, at 9.3 um2 a side, led the spread. The MIM capacitors match
+   to 0.01 % at their areas and hardly count. R_P is now drawn 5.73 um wide
+   (l = 30.42 um) and R_FB, R2 and R_Q 2.85 um wide (l = 172.59 um), each at
+   its old resistance to 0.3 Ohm. Passive area grows by about 2,560 um2 a
+   channel. One channel's f(-3 dB) then spreads with sigma = 0.079 % (from
+   0.197 % in the same seeds) and its phase at 1.92 MHz with 0.163 deg (from
+   0.261 deg). What is left of the phase spread is mostly the op-amps' bias
+   mirrors, drawn inside opamp_main. The pair's own mismatch run is in the
+   datasheet.
+
+   The wider resistors add poly-to-substrate capacitance (52.7 fF a biquad
+   resistor against 13.0 fF), which lowers each loop's crossover over f_rc by
+   about 1 % and the phase margins by about 0.5 degree. The kit's width offset
+   weighs less on a wide resistor, so R_FB now moves by +0.38 % at ss_cold and
+   -0.39 % at ff_hot against the 1.41 um segments of R_B and R_D, and the DC
+   gain by as much. Every row of the ``ac``, ``noise``, ``stability``,
+   ``biquad`` and ``opamp`` benches holds at the three corners; the largest
+   moves are the DC gain at ss_cold (30.19 to 30.30) and the attenuation at
+   5 MHz at ff_hot (19.00 to 18.90 dB).
+
 Logic
 -----
 

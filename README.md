@@ -30,6 +30,11 @@ are plain ngspice decks (`benches/`). The A1 core, both op-amps, the
 comparator and the trim DAC are drawn in Magic from the kit's device
 generators, and every channel bench simulates their extracted layouts.
 
+The receiver's I and Q channels come as the pair lofcal_iq: two signal paths
+on one bias and one controller, so that both gains move together with the
+bias and both channels change gain on the same clock edge (section "I/Q pair"
+below).
+
 ## Results
 
 The figures below come from `signoff run signoff/lofcal_baseband.toml` in
@@ -48,29 +53,29 @@ fixed-seed samples at tt.
 
 | Figure | Limit | tt | Over the corners | Mismatch (20 samples) | Bench | Source |
 |---|---|---|---|---|---|---|
-| Residual offset after trim, zero input | within +-1000 uV | -271 uV | -317 to -220 uV | -344 to 185 uV | channel | extracted leaves |
+| Residual offset after trim, zero input | within +-1000 uV | -271 uV | -317 to -220 uV | -344 to 129 uV | channel | extracted leaves |
 | Residual with -20 mV applied | within +-1000 uV | -167 uV | | | channel_offset | extracted leaves |
 | Residual with -10 / +10 mV applied | within +-1000 uV | 17 / -17 uV | -160 to 160 uV | | channel_offset | extracted leaves |
 | Residual with -24 mV applied, ss_cold | within +-1000 uV | | -221 uV | | channel_offset | extracted leaves |
-| Output step at the gain changes | at most 10 mV | 0.44 mV | 0.37 to 0.53 mV | 0.42 to 0.46 mV | channel | extracted leaves |
+| Output step at the gain changes | at most 10 mV | 0.44 mV | 0.36 to 0.53 mV | 0.42 to 0.45 mV | channel | extracted leaves |
 | Output step, 18 dB requested from enable | at most 10 mV | 0.065 mV | 0.065 to 0.068 mV | | channel_gain18 | extracted leaves |
-| Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.69 to 12.15 dB | ac | extracted leaves |
-| Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.86 to 12.05 dB | ac | extracted leaves |
-| DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.2 to 31.0 | | ac | extracted leaves |
-| Attenuation at 5 MHz | at least 15 dB | 24.9 dB | 19.0 to 30.1 dB | | ac | extracted leaves |
+| Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.70 to 12.25 dB | ac | extracted leaves |
+| Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.82 to 12.10 dB | ac | extracted leaves |
+| DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.3 to 31.0 | | ac | extracted leaves |
+| Attenuation at 5 MHz | at least 15 dB | 24.9 dB | 18.9 to 30.2 dB | | ac | extracted leaves |
 | Input-referred noise, 10 kHz to 1.92 MHz | at most 30 uVrms | 20.4 uVrms | 20.0 to 20.4 uVrms | | noise | extracted leaves |
 | Calibration time from enable | at most 20 us | 18.3 us | 18.3 us | | channel | extracted leaves |
 | Power after calibration | at most 7 mW | 3.21 mW | | | channel | extracted leaves |
-| Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 94 / 89 deg | 89 / 83 deg worst | | stability | extracted leaves |
-| Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 40.7 / 50.8 | 35.1 to 53.7 | | stability | extracted leaves |
+| Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 93 / 88 deg | 89 / 83 deg worst | | stability | extracted leaves |
+| Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 40.3 / 50.4 | 34.7 to 53.5 | | stability | extracted leaves |
 | Phase margin, op-amp 1 / op-amp 2 CMFB | at least 45 deg | 65 / 64 deg | 63 / 62 deg worst | | stability | extracted leaves |
 | Phase margin, A1 common-mode loop | at least 45 deg | 90 deg | 90 deg worst | | stability | extracted leaves |
-| Bias start-up after the supply ramp | at most 5 us | 0.91 us | 1.00 us worst | | startup | extracted leaves |
-| Bias start-up after enable | at most 5 us | 0.11 us | 0.12 us worst | | startup | extracted leaves |
-| Op-amp gain-bandwidth with its biquad load | at least 60 MHz | 101 MHz | 85 to 116 MHz | | opamp | extracted op-amp |
+| Bias start-up after the supply ramp | at most 5 us | 0.96 us | 1.00 us worst | | startup | extracted leaves |
+| Bias start-up after enable | at most 5 us | 0.16 us | 0.18 us worst | | startup | extracted leaves |
+| Op-amp gain-bandwidth with its biquad load | at least 60 MHz | 101 MHz | 84 to 115 MHz | | opamp | extracted op-amp |
 | gm*R_B of the A1 unit | 1.235 to 1.365 | 1.30 | 1.27 to 1.30 | | bias | schematic |
-| Residual at -40 C after a 27 C trim (stretch) | within +-1000 uV | | | -288 to 359 uV | drift | extracted leaves |
-| Residual at 85 C after a 27 C trim (stretch) | within +-1000 uV | | | -357 to 337 uV | drift | extracted leaves |
+| Residual at -40 C after a 27 C trim (stretch) | within +-1000 uV | | | -310 to 434 uV | drift | extracted leaves |
+| Residual at 85 C after a 27 C trim (stretch) | within +-1000 uV | | | -292 to 272 uV | drift | extracted leaves |
 
 The zero-input residual sits near half an LSB by construction. The DAC's
 differential current is an odd number of units, so with no offset the search
@@ -80,12 +85,12 @@ The real-number model, the logic and its flow are judged in the same run:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Model gain at 30 dB against the transistors | at most 0.5 dB | 0.002 dB | 0.002 dB | 0.004 dB | model | model and extracted leaves |
+| Model gain at 30 dB against the transistors | at most 0.5 dB | 0.001 dB | 0.002 dB | 0.004 dB | model | model and extracted leaves |
 | Model calibration sweep, failures of 45 offsets | 0 (own row) | 0 | 0 | 0 | model | model with lofcal_ctrl |
 | Model calibration sweep, worst residual | within +-1000 uV (own row) | 270 uV | 220 uV | 317 uV | model | model with lofcal_ctrl |
 | Logic testbench failures, 26 checks | 0 | 0 | | | logic | lofcal_ctrl and the model, Icarus |
 | Outputs unknown in the reset test | 0 | 0 | | | logic | lofcal_ctrl, Icarus |
-| Routed slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.31 / 0.10 ns | | | flow | stock OpenROAD flow |
+| Routed slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.37 / 0.10 ns | | | flow | stock OpenROAD flow |
 | Routing DRC and antenna violations | 0 | 0 | | | flow | stock OpenROAD flow |
 
 The model takes every parameter from block simulations that its bench runs at
@@ -104,9 +109,9 @@ The same run holds the planted faults, each a patch in `tests/faults/`:
 | `fault_miller_half` | both Miller capacitors at half area, in the schematic and the layout | `opamp1_crossover` at tt and ss_cold, and as `fault_miller_half_opamp2` `opamp2_crossover` at every corner |
 | `fault_centroid_break` | one unit of pair 12 wired to the other side in the layout | `gain_step_1` |
 | `fault_degeneration_half` | two segments of R_D3 in parallel, in the schematic and the layout | `gain_step_1`, and as `fault_degeneration_half_model` the own row `model_step_1` |
-| `fault_sar_keep_inverted` | the search's keep decision inverted | `logic_bench` |
+| `fault_sar_keep_inverted` | the search's keep decision inverted | `logic_bench`, and in the pair's configuration as `fault_sar_keep_inverted_iq` the own row `logic_iq_bench` |
 
-At ff_hot the halved Miller capacitors move op-amp 1's crossover only to 62.3
+At ff_hot the halved Miller capacitors move op-amp 1's crossover only to 61.3
 times f_rc, inside its window, because the drawn op-amp adds about 0.12 pF
 beside each capacitor that the slip does not halve. That miss is listed in
 `signoff/pending`.
@@ -118,6 +123,53 @@ the same plot that `make sim` writes to `build/`. The datasheet,
 `doc/datasheet.rst`, has the channel's pins, timing and curves.
 
 ![channel at tt](doc/channel_tt.png)
+
+## I/Q pair
+
+lofcal_iq is the receiver's I and Q channels: two signal paths (the level
+lofcal_path, each with its own RC pole, A1, biquad, DAC and comparator) on one
+lofcal_bias and one controller. vbp feeds both A1 cores, and each channel's
+op-amps, A1 CMFB and DAC take their own current outputs from the bias, so the
+bias's own mismatch moves both gains alike. The controller is lofcal_ctrl
+built with two channels (top lofcal_iq_ctrl): one sequencer and one gain
+register, so both channels' selects change on the same clock edge and both
+searches strobe together, each with its own search register and comparator
+input. Its pins are the channel's, with inp_i, inn_i, outp_i, outn_i and
+inp_q, inn_q, outp_q, outn_q for the two channels.
+
+The figures below come from `signoff run signoff/lofcal_iq.toml` in the same
+clean-clone run, which ended in `SIGNOFF PASS`. Its rows are the project's
+own, on the locked corners, with the same five leaves extracted in both
+channels.
+
+| Figure | Limit (own row) | tt | Over the corners | Mismatch (20 samples) | Bench |
+|---|---|---|---|---|---|
+| Gain imbalance Q against I at DC, 30 dB | within +-0.2 dB | | | -0.021 to 0.027 dB | iq_ac |
+| Gain imbalance at DC, 18 dB | within +-0.2 dB | | | -0.048 to 0.050 dB | iq_ac |
+| Gain imbalance at DC, 6 dB | within +-0.2 dB | | | -0.064 to 0.030 dB | iq_ac |
+| Phase imbalance at 1.92 MHz, 30 dB | within +-1 deg | | | -0.22 to 0.19 deg | iq_ac |
+| -3 dB bandwidth imbalance, 30 dB (stretch) | within +-0.5 % | | | -0.25 to 0.24 % | iq_ac |
+| Residual of I / Q, +10 mV at I and -10 mV at Q | within +-1000 uV | -17 / 17 uV | -160 to 160 uV | | iq_offset |
+| Residual of I / Q, zero input | within +-1000 uV | -271 / -271 uV | -317 to -220 uV | | iq |
+| Output step of I / Q at the gain changes | at most 10 mV | 0.44 / 0.44 mV | 0.37 to 0.53 mV | | iq |
+| Calibration time of both channels | at most 20 us | 18.3 us | 18.3 us | | iq |
+| Power of the pair after calibration | at most 14 mW | 6.37 mW | | | iq |
+| Pair's logic testbench failures, 29 checks | 0 | 0 | | | logic_iq |
+| Outputs of lofcal_iq_ctrl unknown in the reset test | 0 | 0 | | | logic_iq |
+| Routed slack of lofcal_iq_ctrl, slow and fast Liberty corners | at least 0 ns | 0.54 / 0.14 ns | | | flow_iq |
+| Routing DRC and antenna violations of lofcal_iq_ctrl | 0 | 0 | | | flow_iq |
+
+Each channel calibrates in the pair as it does alone: at every corner the
+residuals of the `iq` and `iq_offset` benches equal the single channel's
+(`channel`, `channel_offset` at +-10 mV) to within 0.04 uV, and the output
+steps to within 0.5 uV, so neither search disturbs the other. The gain imbalance is
+small because the bias is shared, and the phase imbalance comes from what
+each channel owns, first the filter resistors. R_P is therefore drawn 5.73 um
+wide and R_FB, R2 and R_Q 2.85 um wide, which took one channel's spread of
+f(-3 dB) from sigma = 0.20 % to 0.08 % (`doc/design_notes.rst`).
+`rtl/lofcal_iq_model.sv` is the pair's real-number model, two channel models
+whose parameters can differ, so that a chip simulation can carry a measured
+imbalance (`doc/datasheet.rst`).
 
 ## Drawn leaves
 
@@ -206,10 +258,11 @@ Two commands do everything, set-up included:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic for d_cosim, runs the whole channel at tt (calibration, then 30, 18, 6, 18, 30 dB), prints its figures and writes a waveform plot to `build/channel_tt.png`. `make sim CORNER=ss_cold` runs another corner. |
-| `make test` | builds everything from source (the logic for d_cosim and the five leaves' GDS), runs the tests of our own measurement code and bench copies, then `signoff run` on each configuration in `signoff/` side by side (`lofcal_baseband`, `a1_core`, `opamp_fd`, `trim_dac`, `comparator`, `lofcal_crossings`), prints each run's output in that order, and prints `signoff/pending`. |
+| `make test` | builds everything from source (the logic for d_cosim and the five leaves' GDS), runs the tests of our own measurement code and bench copies, then `signoff run` on each configuration in `signoff/` side by side (`lofcal_baseband`, `lofcal_iq`, `a1_core`, `opamp_fd`, `trim_dac`, `comparator`, `lofcal_crossings`), prints each run's output in that order, and prints `signoff/pending`. |
 
 `make flow` runs the OpenROAD flow on lofcal_ctrl alone into `build/flow`,
-and `make plots` redraws the datasheet's curves from a sign-off run's folders.
+`make flow-iq` the same on the pair's controller lofcal_iq_ctrl into
+`build/flow_iq`, and `make plots` redraws the datasheet's curves from a sign-off run's folders.
 
 Tools needed: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus
 Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with the OpenROAD flow
@@ -223,9 +276,9 @@ failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | leaves rc_pole, lofcal_bias, a1_core, a1_switch_drive, a1_sink, a1_cmfb, trim_dac, opamp_main, opamp_cmfb, comparator; levels opamp_fd, a1_load, tow_thomas and lofcal_channel, none of them with an ideal element |
-| `rtl/` | lofcal_ctrl, its d_cosim wrapper, and the real-number model lofcal_channel_model |
-| `flow/` | the OpenROAD flow's configuration, constraints, hooks and run script for lofcal_ctrl |
+| `spice/` | leaves rc_pole, lofcal_bias, a1_core, a1_switch_drive, a1_sink, a1_cmfb, trim_dac, opamp_main, opamp_cmfb, comparator; levels opamp_fd, a1_load, tow_thomas, lofcal_path (one channel's signal path), lofcal_channel (bias and one path) and lofcal_iq (bias and two paths), none of them with an ideal element |
+| `rtl/` | lofcal_ctrl (one or two channels), the pair's top lofcal_iq_ctrl, a d_cosim wrapper of each, and the real-number models lofcal_channel_model and lofcal_iq_model |
+| `flow/` | the OpenROAD flow's shared settings, constraints, hooks and run script, with a configuration for lofcal_ctrl and one for lofcal_iq_ctrl (`flow/iq/`) |
 | `layout/` | one Magic script a drawn leaf, and the painting helpers they share |
 | `benches/` | the ngspice decks, the product levels that they include (`levels.sp`) and the copies with loop probes for the benches that break or drive a loop (`probed.sp`), the command benches (trim drift, model, logic, flow) with their testbenches, the measurement code and the crossed-corner configuration and script |
 | `signoff/` | the configurations, the exact copy of the locked limits, the pending list |
