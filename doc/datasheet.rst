@@ -24,7 +24,8 @@ moving that trim, because the transconductor A1 switches the inputs of its
 The channel is hand-written SPICE on the sky130A kit, with the A1 core, both
 op-amps, the comparator and the trim DAC drawn and extracted. The calibration logic lofcal_ctrl is synthesisable
 SystemVerilog, and rtl/lofcal_channel_model.sv is a real-number model of the
-whole channel for system simulations.
+whole channel for system simulations. The receiver's I and Q channels come as
+the pair lofcal_iq, on one bias and one controller (section "I/Q pair").
 
 Pins
 ----
@@ -449,6 +450,146 @@ flops, which behave like hold checks. Setup paths inside the clock have about
 97 ns to spare against the 400 ns given to the analog side on each port. Its
 self-checking testbench around the model (``logic`` bench, 26 checks) and the
 reset test in Icarus, which finds no output unknown once en is low, both pass.
+
+I/Q pair
+--------
+
+lofcal_iq is the receiver's I and Q channels on one bias and one controller.
+Each channel keeps its own RC pole, A1, biquad, DAC and comparator (the level
+lofcal_path), and one lofcal_bias feeds both: vbp goes to both A1 cores, and
+each channel's op-amps, A1 CMFB and DAC take their own current outputs. The
+bias's own mismatch therefore moves both gains alike. lofcal_iq_ctrl, which is
+lofcal_ctrl built with two channels, runs one sequencer and one gain register,
+so both channels' selects change on the same clock edge and both searches
+strobe together, each with its own search register and comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss, vcm, en, clk, gain[1:0], done
+     - as the channel's
+     - Shared by both channels.
+   * - inp_i, inn_i, inp_q, inn_q
+     - analog in
+     - Each channel's differential input from its mixer, as the channel's inp
+       and inn.
+   * - outp_i, outn_i, outp_q, outn_q
+     - analog out
+     - Each channel's differential output, for 1 pF a side.
+
+Inside, lofcal_iq_ctrl drives sel12, sel3, cal and cmp_clk to both channels and
+d_i[6:0] and d_q[6:0] to each channel's DAC, and reads cmp_q_i and cmp_q_q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 16 14
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit (own row)
+     - Bench
+   * - Gain of Q against I at DC, 30 dB (mismatch run)
+     - -0.021 dB
+     - 0.000 dB
+     - 0.027 dB
+     - +-0.2 dB
+     - iq_ac
+   * - Gain of Q against I at DC, 18 dB (mismatch run)
+     - -0.048 dB
+     - 0.000 dB
+     - 0.050 dB
+     - +-0.2 dB
+     - iq_ac
+   * - Gain of Q against I at DC, 6 dB (mismatch run)
+     - -0.064 dB
+     - 0.000 dB
+     - 0.030 dB
+     - +-0.2 dB
+     - iq_ac
+   * - Phase of Q against I at 1.92 MHz, 30 dB (mismatch run)
+     - -0.22 deg
+     - 0.00 deg
+     - 0.19 deg
+     - +-1 deg
+     - iq_ac
+   * - -3 dB bandwidth of Q against I, 30 dB (mismatch run, stretch)
+     - -0.25 %
+     - 0.00 %
+     - 0.23 %
+     - +-0.5 %
+     - iq_ac
+   * - Residual of each channel, +10 mV at I and -10 mV at Q
+     - -160 uV
+     - -17 / 17 uV
+     - 160 uV
+     - +-1000 uV
+     - iq_offset
+   * - Residual of each channel, zero input
+     - -317 uV
+     - -271 uV
+     - -220 uV
+     - +-1000 uV
+     - iq
+   * - Output step of each channel at a gain change, zero input
+     - 0.37 mV
+     - 0.44 mV
+     - 0.53 mV
+     - 10 mV max
+     - iq
+   * - Calibration time of both channels from enable
+     - 18.3 us
+     - 18.3 us
+     - 18.3 us
+     - 20 us max
+     - iq
+   * - Power of the pair after calibration
+     -
+     - 6.37 mW
+     -
+     - 14 mW max (tt)
+     - iq
+
+Every figure comes from ``signoff run signoff/lofcal_iq.toml`` on this
+release, on the same extracted leaves as the single channel's, in both
+channels. The imbalance rows range over the 20 fixed-seed samples at tt, whose
+typical value is zero because the two channels are identical without
+mismatch. In the same run each channel's -3 dB frequency spread with sigma =
+0.08 % (I) and 0.10 % (Q) around 1.977 MHz, and the phase imbalance with
+sigma = 0.12 degree. Min and Max of the other rows are over the three
+corners.
+
+The controller lofcal_iq_ctrl passes the same stock flow as lofcal_ctrl
+(``flow_iq`` bench): 2006 um2 of cells in the same 90 x 90 um die, no DRC or
+antenna violation, and a worst slack of 0.54 ns at the slow corner and
+0.14 ns at the fast one. Its self-checking testbench (``logic_iq`` bench, 29
+checks) gives each channel its own comparator answers and checks that both
+codes reset, that both channels change gain on the same clock edge and that
+each search ends on its own code, and its reset test in Icarus finds no output
+unknown once en is low.
+
+The gain imbalance stays small because the bias is shared: of the 30 dB
+gain's spread across samples (sigma 0.25 dB in each channel), all but
+0.013 dB moves I and Q together. The phase imbalance comes from what
+each channel owns, first the filter resistors and then the op-amps' bias
+mirrors; R_P and the biquad's resistors are drawn wide for it (design notes,
+"Where the I/Q imbalance comes from").
+
+For a chip simulation, rtl/lofcal_iq_model.sv holds two instances of the
+channel model on one time grid with the pair's shared and own ports. Every
+channel parameter of the single model is given twice, with the suffix _I or
+_Q (GM12_I, GM12_Q and so on), so a measured imbalance is entered as the
+difference between the two: a gain imbalance as RT or the Gm values, a phase
+or bandwidth imbalance as F0, Q or F_POLE. With no overrides the two channels
+are identical. STEP_NS is shared. The model's tests check that a 1 % larger
+RT and a 0.3 % higher F0 in Q give the imbalance that the transfer function
+predicts: 0.0864 dB at DC, and 0.1123 dB and +0.343 degree at 1.92 MHz, to
+within 1e-4 dB and 1e-3 degree (tests/test_iq_model.py, Icarus).
 
 Curves
 ------

@@ -432,7 +432,12 @@ KLU in the benches
    (three corners, the 20-sample mismatch run and every offset) then converged
    with KLU and met their rows. The ``ac`` bench gave the default solver's
    figures to seven digits at the three corners (DC gain 31.0165, 30.3038 and
-   30.7905, steps 12.0008 and 12.0011 dB at tt), and @KLU_MORE@
+   30.7905, steps 12.0008 and 12.0011 dB at tt). The ``stability``, ``model`` and
+   ``drift`` benches gave the default solver's figures to the digits printed,
+   at the three corners and in the 20 drift samples. In the pair's ``iq_ac``
+   mismatch run the gain imbalances agreed to every digit, and the phase and
+   bandwidth imbalances moved by at most 0.0001 degree and 0.003 %, because
+   each operating point converges only to ngspice's default tolerance.
 
    The pair's transient decks keep the default solver. With KLU their
    operating point at ss_cold failed dynamic gmin, true gmin and source
@@ -538,6 +543,25 @@ Gain selects late
    The first RTL registered the gain value and then the selects, so sel12 and
    sel3 followed gain by 4.5 us. The selects now load directly once two
    synchronized samples agree, 3.5 us after a change.
+
+One controller for two channels
+   lofcal_ctrl takes the number of channels as a parameter. The sequencer,
+   the trial bit, cal, done and the gain selects are shared, and each channel
+   keeps its own code and comparator input, so lofcal_iq_ctrl adds only the
+   seven flops of the Q code. With one channel the logic is the signed-off
+   one: a Yosys equivalence check of the old and the new module proved every
+   output equal, and the ``logic`` and ``cosim`` benches print the same lines
+   as before. The flow's slack on lofcal_ctrl still moved from 0.31 and
+   0.10 ns to 0.37 and 0.10 ns (``flow`` bench), because the loop over the
+   channels gives synthesis other internal net names, which shifts placement.
+
+Empty strings from a conditional in Icarus
+   The two reset tests share their code, and a function that named a code bit
+   returned ``cond ? $sformatf(...) : $sformatf(...)``. Icarus 13 returned an
+   empty string from it, so a bit left out of the reset was printed without
+   its name and ``benches/logic.py`` rejected the line as garbled. A scratch
+   copy of the logic with the Q code left out of the reset showed it. The
+   function now returns from an if and an else.
 
 vlnggen output name
    With SystemVerilog sources alone, ngspice's vlnggen writes a library with
@@ -722,10 +746,11 @@ asynchronous inputs en and gain keeps 8.8 ns.
 
 With all five leaves drawn, the worst sample of the first gain step's
 mismatch run is 11.69 dB, 0.31 dB from 12 dB, as it was with the core alone
-extracted. At the crossing ff_cold_1v98_rchigh op-amp 2's loop crosses at
+extracted. At the crossing ff_cold_1v98_rchigh op-amp 2's loop crossed at
 61.1 times f_rc, where the schematic gave 58.2, because the Miller capacitors
 were resized for the drawn parasitics (``signoff/lofcal_crossings.toml``);
-that is inside the window of 25 to 66.
+that is inside the window of 25 to 66. With the wider filter resistors it
+crosses at 60.3.
 
 The model bench places the channel's -3 dB point 0.4 to 0.5 % below the
 transistors' and its attenuation at 5 MHz 0.4 dB above them at every corner,
@@ -733,3 +758,23 @@ while the gains agree within 0.004 dB. The model takes the front end as one
 pole fitted at its -3 dB point and the biquad as an ideal second-order section
 fitted at DC and f0, so the difference lies in the response away from those
 points. It has not been traced further.
+
+The pair's gain imbalance came out at 0.027, 0.050 and 0.064 dB at worst at
+30, 18 and 6 dB, where about 0.1 and 0.15 dB were expected (``iq_ac``
+mismatch run). The single channel's steps spread with sigma = 0.13 and
+0.07 dB, but most of that spread comes from the bias, which the pair shares,
+so only each channel's own pairs, degeneration and filter resistors remain
+between I and Q. Before the filter resistors were widened, the phase
+imbalance read -0.51 to 0.58 degree (sigma 0.30 degree), inside the 1 degree
+row rather than at its edge, and the stretch bandwidth row missed with -0.62
+to 0.71 % (``signoff sim signoff/lofcal_iq.toml iq_ac --samples 20``, old
+resistors, extracted leaves).
+
+The bias start-up after enable now takes 0.16 us at tt and 0.18 us at worst
+(``startup`` bench), against 0.11 and 0.12 us before. The likely cause is
+the Q channel's current outputs of lofcal_bias, which hang three more nMOS
+gates on gn and one more pMOS gate on vbp that the core must charge at
+start-up, also in the single channel, where those outputs stay open. We have
+not run the bias without them to confirm it. The row
+``startup_enable_search`` holds the time to 2.5 us.
+

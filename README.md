@@ -148,7 +148,7 @@ channels.
 | Gain imbalance at DC, 18 dB | within +-0.2 dB | | | -0.048 to 0.050 dB | iq_ac |
 | Gain imbalance at DC, 6 dB | within +-0.2 dB | | | -0.064 to 0.030 dB | iq_ac |
 | Phase imbalance at 1.92 MHz, 30 dB | within +-1 deg | | | -0.22 to 0.19 deg | iq_ac |
-| -3 dB bandwidth imbalance, 30 dB (stretch) | within +-0.5 % | | | -0.25 to 0.24 % | iq_ac |
+| -3 dB bandwidth imbalance, 30 dB (stretch) | within +-0.5 % | | | -0.25 to 0.23 % | iq_ac |
 | Residual of I / Q, +10 mV at I and -10 mV at Q | within +-1000 uV | -17 / 17 uV | -160 to 160 uV | | iq_offset |
 | Residual of I / Q, zero input | within +-1000 uV | -271 / -271 uV | -317 to -220 uV | | iq |
 | Output step of I / Q at the gain changes | at most 10 mV | 0.44 / 0.44 mV | 0.37 to 0.53 mV | | iq |
@@ -244,8 +244,8 @@ channel's transient benches were not run there). The two crossings that came
 closest are kept as rows in `signoff/lofcal_crossings.toml`, which CI runs
 with all five leaves extracted. There the gain steps read 12.23 and 12.11 dB
 at ff_cold_1v98_rchigh and 12.01 and 12.00 dB at ss_cold_1v98_rclow, the
-attenuation at 5 MHz is 16.9 dB at ss_cold_1v98_rclow, and the crossovers
-over f_rc are 39.7 to 61.1. One own row is still missed and stands in
+attenuation at 5 MHz is 17.0 dB at ss_cold_1v98_rclow, and the crossovers
+over f_rc are 39.5 to 60.3. One own row is still missed and stands in
 `signoff/pending`: gm*R_B reads 1.377 at ff_cold_1v98_rchigh against the
 plan's budget of at most 1.365. Three recorded attempts, each a file in
 `doc/attempts/` that its `out_of_reach` list names, did not close it, so
