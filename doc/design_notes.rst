@@ -445,8 +445,26 @@ KLU in the benches
    ``iq`` deck came through that way, but ``iq_offset`` had not finished after
    30 minutes. A 1e15 Ohm shunt on every node (``rshunt``) let KLU's gmin
    stepping converge for ``iq_offset`` but not for ``iq`` at the same corner,
-   so we did not rely on it. With the default solver both converge at once,
-   and ``iq_offset`` at ss_cold takes 8 min alone.
+   so we did not rely on it. With the default solver every pair transient
+   reaches its operating point by gmin stepping except ``iq_offset`` at
+   ss_cold, which comes through ngspice's transient operating point (signoff
+   notes it for that bench), as the channel benches do (section "Open
+   points"). That run then calibrates and meets its rows, and takes about
+   8 min alone.
+
+CI time with the pair
+   ``.ci/run`` on a clean clone with an empty HOME took 1672 s (27 min 52 s)
+   on this machine's 8 cores, with every configuration in SIGNOFF PASS but
+   lofcal_crossings, which is OPEN on its recorded row. The run times of each
+   configuration's simulations and commands, each from its run folder's
+   first to last file, added up to 12355 s for lofcal_baseband, 6200 s for
+   lofcal_iq (``iq`` 2569, ``iq_offset`` 2095, ``iq_ac`` 1245, ``flow_iq``
+   273), 316 s for lofcal_crossings, 21 s for a1_core, 18 s for comparator,
+   9 s for trim_dac and 6 s for opamp_fd, 18925 s in all. The configurations
+   run side by side, so the load stood near 14 a quarter of an hour in, and
+   each run's time includes its wait for a core. The pair adds about a third
+   to the machine's work, and its transient benches on the default solver are
+   the largest share of it; the margin to 30 minutes is two minutes.
 
 Where the I/Q imbalance comes from
    With one bias and one controller, I and Q differ only in what each channel
