@@ -295,7 +295,10 @@ Crossover moved by the drawn op-amp
    but only 62.3 at ff_hot, because the drawn share does not halve. The fault
    is caught at ff_hot by op-amp 2's crossover (72.3, fault entry
    ``fault_miller_half_opamp2``) and by ``pm_cmfb2`` (37.2 degrees), and the
-   miss of op-amp 1's row there stands in ``signoff/pending``.
+   miss of op-amp 1's row there stands in ``signoff/pending``. With the
+   wider filter resistors of the I/Q pair the fault reads 71.8, 77.9 and
+   61.3 for op-amp 1, 71.4 for op-amp 2 and 37.1 degrees for ``pm_cmfb2`` at
+   ff_hot (clean-clone CI run with the pair).
 
 Via stack beside the Miller capacitor
    The metal3 of the via stack that reaches the capacitor's top plate sat

@@ -353,12 +353,16 @@ R27 belongs to the blocker work, which is not built yet.
        every ``reset`` pays it again.
      - serious
      - Gains and codes are switched with ``alter`` on static sources in the
-       ``a1``, ``ac``, ``dac`` and ``drift`` benches, each drawn leaf states
+       ``a1``, ``ac``, ``dac``, ``drift`` and ``iq_ac`` benches (the pair's
+       mismatch run pays one expansion a sample), each drawn leaf states
        a finger budget in its script, and every channel run's time at tt is
        recorded before and after each extraction (design notes, "CI time
-       with the drawn leaves").
+       with the drawn leaves"). The decks that solve the extracted channel's
+       operating points, sweeps and frames use KLU where it gives the
+       default solver's figures (design notes, "KLU in the benches").
      - The CI time of each landing on a clean clone, under 30 minutes on 8
-       cores.
+       cores: 27 min 52 s with the pair (design notes, "CI time with the
+       pair").
    * - R26
      - Once the op-amp is drawn, a Miller fault patched into the schematic
        alone reaches no bench, because every bench simulates the extracted
@@ -371,7 +375,7 @@ R27 belongs to the blocker work, which is not built yet.
        ``opamp1_crossover`` at tt and ss_cold, and the same patch as
        ``fault_miller_half_opamp2``, which fails ``opamp2_crossover`` at
        every corner. At ff_hot op-amp 1's crossover under the fault reads
-       62.3, inside its window, because the 0.12 pF that the drawing adds
+       61.3, inside its window, because the 0.12 pF that the drawing adds
        beside each capacitor does not halve; that miss stands in
        ``signoff/pending``.
    * - R27
