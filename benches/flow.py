@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import BadData, report
+from measure import BadData, build_main
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
@@ -143,11 +143,7 @@ def run(build=None):
 
 
 def main(argv):
-    builds = argv[1:]
-    if len(builds) > 1 or builds and builds[0] not in BUILDS:
-        print(USAGE, file=sys.stderr)
-        return 2
-    return report(lambda: run(*builds), (OSError,))
+    return build_main(argv, BUILDS, USAGE, run)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import BadData, report
+from measure import BadData, build_main
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -124,11 +124,7 @@ def run(build=None):
 
 
 def main(argv):
-    builds = argv[1:]
-    if len(builds) > 1 or builds and builds[0] not in BUILDS:
-        print(USAGE, file=sys.stderr)
-        return 2
-    return report(lambda: run(*builds), (OSError,))
+    return build_main(argv, BUILDS, USAGE, run)
 
 
 if __name__ == "__main__":

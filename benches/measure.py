@@ -99,11 +99,15 @@ def edges(times, values, level, after):
     return found
 
 
-def channel_figures(folder, vdd, expected_changes=4, data="channel.dat", output="vout"):
-    """Figures of a channel run: calibration from en, gain changes where the selects move, and a gain test step
-    in vd at the end of the run, from which the DC gain is taken. A run with gain changes must show exactly
-    the number that its bench makes."""
-    table = read_table(folder / data)
+def channel_figures(folder, vdd, expected_changes=4):
+    """Figures of a channel run, from its channel.dat."""
+    return run_figures(read_table(folder / "channel.dat"), vdd, expected_changes, "vout")
+
+
+def run_figures(table, vdd, expected_changes, output):
+    """Figures of one channel in a run's table: calibration from en, gain changes where the selects move, and a
+    gain test step in vd at the end of the run, from which the DC gain is taken. A run with gain changes must
+    show exactly the number that its bench makes."""
     times, out, test = column(table, "time"), column(table, output), column(table, "v(vd)")
     size = test[-1] - test[0]
     if abs(size) < 1e-6:
@@ -136,9 +140,10 @@ def channel_figures(folder, vdd, expected_changes=4, data="channel.dat", output=
 def iq_figures(folder, vdd):
     """Figures of an I/Q pair run: each channel's as in a channel run, from its own output, and the pair's
     calibration time and power, which the two share."""
+    table = read_table(folder / "iq.dat")
     figures = {}
     for channel in ("i", "q"):
-        own = channel_figures(folder, vdd, data="iq.dat", output=f"vout_{channel}")
+        own = run_figures(table, vdd, 4, f"vout_{channel}")
         for name in ("gain_dc", "residual_uv", "step_mv"):
             if name in own:
                 stem, _, unit = name.rpartition("_")
@@ -170,6 +175,16 @@ def report(compute, errors=()):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def build_main(argv, builds, usage, run):
+    """main of a bench command that takes at most one argument, the name of a build among builds (None being
+    the default build): a usage error exits 2, and the figures of run(build) are reported."""
+    chosen = argv[1:]
+    if len(chosen) > 1 or chosen and chosen[0] not in builds:
+        print(usage, file=sys.stderr)
+        return 2
+    return report(lambda: run(*chosen), (OSError,))
 
 
 def main(argv):
