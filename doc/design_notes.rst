@@ -467,7 +467,29 @@ CI time with the pair
    run side by side, so the load stood near 14 a quarter of an hour in, and
    each run's time includes its wait for a core. The pair adds about a third
    to the machine's work, and its transient benches on the default solver are
-   the largest share of it; the margin to 30 minutes is two minutes.
+   the largest share of it.
+
+   A second clean-clone run of the same benches (after a change to the
+   measurement scripts alone) took 1886 s (31 min 26 s), over the 30 minutes,
+   with the same verdicts and every figure equal to the first run's. Its run
+   times added up to 13507 s for lofcal_baseband (9 % more), 7657 s for
+   lofcal_iq (24 % more; ``iq`` 3193, ``iq_offset`` 2589, ``iq_ac`` 1548,
+   ``flow_iq`` 308), 424 s for lofcal_crossings (34 % more), 27 s for
+   a1_core, 23 s for comparator, 7 s for trim_dac and 7 s for opamp_fd,
+   21652 s in all. The machine was slower, so the CI time at this landing
+   does not hold 30 minutes with any margin. The signoff runs used 14 to 20
+   workers on the 8 cores for the first 1300 s, then 8, and 3 to 5 for the
+   last 300 s (the faults, which start once every row has run).
+
+   We tried KLU on the pair's transients again, with the DC iteration
+   limit raised (``.options klu itl1=500``). Its operating point at ss_cold
+   then converged by dynamic gmin stepping for ``iq`` (more gmin or source
+   steps did not help). That run took 9 min 38 s against 10 min 56 s on the
+   default solver, eight runs at once. ``iq_offset`` at ss_cold still fell
+   back to the transient operating point, and had not finished after 13
+   minutes. One solver for every corner of a deck would gain about 12 % on
+   ``iq``, and nothing on ``iq_offset``, so the pair keeps the default
+   solver.
 
 Where the I/Q imbalance comes from
    With one bias and one controller, I and Q differ only in what each channel

@@ -361,8 +361,9 @@ R27 belongs to the blocker work, which is not built yet.
        operating points, sweeps and frames use KLU where it gives the
        default solver's figures (design notes, "KLU in the benches").
      - The CI time of each landing on a clean clone, under 30 minutes on 8
-       cores: 27 min 52 s with the pair (design notes, "CI time with the
-       pair").
+       cores. With the pair, two runs of the same benches took 27 min 52 s
+       and 31 min 26 s, so this landing's CI time is unmet on a slower
+       machine (design notes, "CI time with the pair").
    * - R26
      - Once the op-amp is drawn, a Miller fault patched into the schematic
        alone reaches no bench, because every bench simulates the extracted
