@@ -152,6 +152,105 @@ def iq_figures(folder, vdd):
     return figures
 
 
+def resample(times, values, grid):
+    """Linear interpolation of a run's samples onto a rising grid inside the run."""
+    out, k = [], 0
+    for time in grid:
+        while k < len(times) - 2 and times[k + 1] < time:
+            k += 1
+        t0, t1 = times[k], times[k + 1]
+        out.append(values[k] + (values[k + 1] - values[k]) * (time - t0) / (t1 - t0) if t1 > t0 else values[k])
+    return out
+
+
+def blocker_period(times, values, count=10):
+    """Period of the blocker from its rising zero crossings, which must be at least count and evenly spaced."""
+    rising = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if v0 < 0.0 <= v1:
+            rising.append(t0 - v0 * (t1 - t0) / (v1 - v0))
+    if len(rising) < count + 1:
+        raise BadData(f"the blocker crosses zero upward {len(rising)} times, fewer than {count + 1}")
+    spacings = [b - a for a, b in zip(rising, rising[1:])]
+    period = (rising[-1] - rising[0]) / len(spacings)
+    if any(abs(spacing - period) > 0.01 * period for spacing in spacings):
+        raise BadData("the blocker's zero crossings are not evenly spaced")
+    return period
+
+
+def moving_average(step, values, width):
+    """Trailing average over width seconds of samples spaced step apart, from the running trapezoidal integral."""
+    area = [0.0]
+    for v0, v1 in zip(values, values[1:]):
+        area.append(area[-1] + (v0 + v1) / 2 * step)
+    span = width / step
+    whole = int(span)
+    part = span - whole
+    averaged = []
+    for k in range(len(values)):
+        if k < whole + 1:
+            averaged.append(None)
+            continue
+        # area up to t - width, interpolated between two samples
+        back = area[k - whole] - part * (area[k - whole] - area[k - whole - 1])
+        averaged.append((area[k] - back) / width)
+    return averaged
+
+
+def blocker_figures(folder, vdd, expected_changes=2):
+    """Gain changes with a blocker at the input, from a run with the changes and its twin without them.
+
+    The twins' difference removes what the blocker does at a fixed gain. What remains of the blocker's own
+    frequency, because the feed-through differs from one gain to the other, is averaged away over one of its
+    periods, as the receiver's decimation filter would. The step is the largest departure of that averaged
+    difference from its level before each change."""
+    change = read_table(folder / "blocker_change.dat")
+    hold = read_table(folder / "blocker_hold.dat")
+    times, select = column(change, "time"), column(change, "v(sel12)")
+    if edges(column(hold, "time"), column(hold, "v(sel12)"), vdd / 2, -1.0):
+        raise BadData("the twin run without gain changes moves sel12")
+    changes = edges(times, select, vdd / 2, -1.0)
+    if len(changes) != expected_changes:
+        raise BadData(f"{len(changes)} gain changes, where the bench makes {expected_changes}")
+    period = blocker_period(times, column(change, "v(vd)"))
+
+    hold_times = column(hold, "time")
+    start, stop = max(times[0], hold_times[0]), min(times[-1], hold_times[-1])
+    step = period / 200
+    grid = [start + k * step for k in range(int((stop - start) / step) + 1)]
+    difference = [a - b for a, b in zip(resample(times, column(change, "vout"), grid),
+                                        resample(hold_times, column(hold, "vout"), grid))]
+    averaged = moving_average(step, difference, period)
+    twin = resample(hold_times, column(hold, "vout"), grid)
+
+    def inside(first, last):
+        picked = [k for k, time in enumerate(grid) if first <= time <= last]
+        if len(picked) < 2 or any(averaged[k] is None for k in picked):
+            raise BadData(f"window {first:g} to {last:g} s is not inside the averaged run")
+        return picked
+
+    figures = {}
+    ends = changes[1:] + [stop]
+    worst = raw = 0.0
+    for change_time, end in zip(changes, ends):
+        before = inside(change_time - 0.5e-6, change_time)
+        level = sum(averaged[k] for k in before) / len(before)
+        after = inside(change_time, end)
+        peak = max(abs(averaged[k] - level) for k in after)
+        # sel12 high before the change means pair 12 leaves the signal: 30 to 18 dB
+        high_before = next(value for time, value in zip(reversed(times), reversed(select)) if time < change_time)
+        name = "step_30_18_mv" if high_before > vdd / 2 else "step_18_30_mv"
+        figures[name] = max(figures.get(name, 0.0), peak * 1e3)
+        worst = max(worst, peak)
+        raw = max(raw, max(abs(difference[k]) for k in after))
+    # the blocker's own feed-through at 30 dB, from the twin's last 0.5 us, long after the blocker's start
+    last = inside(stop - 0.5e-6, stop)
+    figures["step_mv"] = worst * 1e3
+    figures["difference_mv"] = raw * 1e3
+    figures["feedthrough_mv"] = (max(twin[k] for k in last) - min(twin[k] for k in last)) / 2 * 1e3
+    return figures
+
+
 def startup_figures(folder, floor):
     table = read_table(folder / "startup.dat")
     times, core = column(table, "time"), column(table, "core")
@@ -195,9 +294,11 @@ def main(argv):
         changes = int(options[0]) if options else 4
         return report(lambda: channel_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                                               changes))
+    if command == "blocker" and not options:
+        return report(lambda: blocker_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])))
     if command == "iq" and not options:
         return report(lambda: iq_figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])))
-    print("usage: measure.py channel [gain changes, default 4] | iq | startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
+    print("usage: measure.py channel [gain changes, default 4] | blocker | iq | startup  (reads $SIGNOFF_DIR)", file=sys.stderr)
     return 2
 
 

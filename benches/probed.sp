@@ -77,7 +77,7 @@ cwib2 ib2 vss 50f
 xpole inp inn pp pn vss rc_pole
 
 xa1 vdd vss vbp pp pn vcm ser12 shu12 ser3 shu3 sp sn a1_core
-xdrive vdd vss sel12_b sel3_b ser12 shu12 ser3 shu3 a1_switch_drive
+xdrive vdd vss vcm sel12_b sel3_b ser12 shu12 ser3 shu3 a1_switch_drive
 * current injection at the summing nodes, for the A1 common-mode loop and the biquad in place
 iprcmp 0 sp 0
 iprcmn 0 sn 0

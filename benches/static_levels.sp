@@ -1,13 +1,5 @@
 * static logic levels: gain selects, code, cal and strobe (supply and en are the deck's)
-.param code=64 cal=0 s12=1 s3=1 clk=0
+.include static_code.sp
+.param s12=1 s3=1
 vsel12 sel12 0 {s12*vdd}
 vsel3 sel3 0 {s3*vdd}
-vcal cal 0 {cal*vdd}
-vclk cmp_clk 0 {clk*vdd}
-vb0 d0 0 {vdd*(code - 2*floor(code/2))}
-vb1 d1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vb2 d2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vb3 d3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vb4 d4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vb5 d5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-vb6 d6 0 {vdd*floor(code/64)}

@@ -1,13 +1,13 @@
-a1_switch_drive dead times
+a1_switch_drive dead times and gain-change times
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.5
 
-* select inputs with 2 ns edges
-vsel12 sel12 0 pwl(0 0 20n 0 22n {vdd} 120n {vdd} 122n 0)
-vsel3 sel3 0 pwl(0 0 60n 0 62n {vdd} 160n {vdd} 162n 0)
+* select inputs with 2 ns edges: each pair connects, then leaves, the signal
+vsel12 sel12 0 pwl(0 0 100n 0 102n {vdd} 2.1u {vdd} 2.102u 0)
+vsel3 sel3 0 pwl(0 0 200n 0 202n {vdd} 2.2u {vdd} 2.202u 0)
 
-xdrive vdd 0 sel12 sel3 ser12 shu12 ser3 shu3 a1_switch_drive
+xdrive vdd 0 vcm sel12 sel3 ser12 shu12 ser3 shu3 a1_switch_drive
 
 * loads: two 10 um switches and the wire on each output
 xl_ser12p vcm ser12 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -23,11 +23,15 @@ cw_shu12 shu12 0 10f
 cw_ser3 ser3 0 10f
 cw_shu3 shu3 0 10f
 
-.tran 10p 200n
+.options klu
+.tran 1n 4.2u 0 2n
 .csparam half = {vdd/2}
+.csparam ninety = {0.9*vdd}
+.csparam threshold = {0.5 + 0.55}
+.csparam above = {0.5 + 0.57}
 
 .control
-save v(ser12) v(shu12) v(ser3) v(shu3)
+save v(ser12) v(shu12) v(ser3) v(shu3) vcm#branch
 run
 
 * sel rising: shunt opens, then series closes
@@ -53,7 +57,26 @@ let dead_fall_ns = min(vecmin(fall12), vecmin(fall3))
 let both12 = (v(ser12) + v(shu12) - abs(v(ser12) - v(shu12))) / 2
 let both3 = (v(ser3) + v(shu3) - abs(v(ser3) - v(shu3))) / 2
 let overlap_mv = 1000 * max(vecmax(both12), vecmax(both3))
-print dead_rise_ns dead_fall_ns overlap_mv
+
+* gain change times, from the select edge until the last switch is 90 % on
+meas tran connected12 when v(ser12)=$&ninety rise=1
+meas tran connected3 when v(ser3)=$&ninety rise=1
+meas tran shunted12 when v(shu12)=$&ninety rise=1
+meas tran shunted3 when v(shu3)=$&ninety rise=1
+let connect_us = max(connected12 - 101n, connected3 - 201n) * 1e6
+let shunt_us = max(shunted12 - 2.101u, shunted3 - 2.201u) * 1e6
+
+* series ramp rate where a switch at tt starts to conduct (vcm + 0.55 V)
+meas tran rise_a when v(ser12)=$&threshold rise=1
+meas tran fall_a when v(ser12)=$&threshold fall=1
+meas tran rise_b when v(ser12)=$&above rise=1
+meas tran fall_b when v(ser12)=$&above fall=1
+let ramp_rise_mv_ns = 20 / ((rise_b - rise_a) * 1e9)
+let ramp_fall_mv_ns = 20 / ((fall_a - fall_b) * 1e9)
+
+* charge the drive returns to vcm over both changes of both pairs
+let vcm_charge_pc = 1e12 * abs(integ(vcm#branch)[length(vcm#branch) - 1])
+print dead_rise_ns dead_fall_ns overlap_mv connect_us shunt_us ramp_rise_mv_ns ramp_fall_mv_ns vcm_charge_pc
 .endc
 
 .end

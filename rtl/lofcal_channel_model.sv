@@ -6,8 +6,10 @@
 // every gain. The DAC's units join A1's current at the summing nodes of the
 // Tow-Thomas biquad, and the comparator latches the sign of the output, less
 // its offset, on each rising edge of cmp_clk. We step every state on a fixed
-// grid by the trapezoidal rule. Common modes are not modelled (outp and outn
-// sit symmetrically about vcm), nor is clipping of the op-amps.
+// grid by the trapezoidal rule. A pair leaves or joins the signal over a ramp
+// of its Gm that starts some hundreds of ns after its select moves, as the
+// soft switch drive does. Common modes are not modelled (outp and outn sit
+// symmetrically about vcm), nor is clipping of the op-amps.
 
 module lofcal_channel_model #(
     parameter real STEP_NS    = 2.0,      // time grid, ns
@@ -22,7 +24,13 @@ module lofcal_channel_model #(
     parameter real F0         = 1.92e6,   // biquad natural frequency, Hz
     parameter real Q          = 1.0,      // biquad quality factor
     parameter real I_UNIT     = 0.43e-6,  // DAC unit, A
-    parameter real CMP_OFFSET = 0.0       // comparator offset at its input, V
+    parameter real CMP_OFFSET = 0.0,      // comparator offset at its input, V
+    // Gm ramps of pairs 12 and 3 after their select moves, from the switch
+    // drive's series ramp through the switch threshold at tt
+    parameter real GM_OFF_DELAY_NS = 430.0,
+    parameter real GM_OFF_RAMP_NS  = 220.0,
+    parameter real GM_ON_DELAY_NS  = 290.0,
+    parameter real GM_ON_RAMP_NS   = 90.0
 ) (
     input  real        inp,
     input  real        inn,
@@ -64,6 +72,10 @@ module lofcal_channel_model #(
   localparam real DET = M11 - M12 * M21;
 
   real vin, vin_last;
+  real weight12, weight3;
+  real since12, since3;
+  logic last12, last3;
+  bit started;
   real vp;
   real i_sum, i_last;
   real v1, vout;
@@ -71,7 +83,7 @@ module lofcal_channel_model #(
   // A1 and DAC currents into the summing nodes, as I_n - I_p
   function automatic real summing_current(real vpole);
     real gm, i_a1, i_dac;
-    gm    = (sel12 === 1'b1 ? GM12 : 0.0) + (sel3 === 1'b1 ? GM3 : 0.0) + GM1;
+    gm    = weight12 * GM12 + weight3 * GM3 + GM1;
     i_a1  = gm * vpole + IOS12 + IOS3 + IOS1;
     // code 127 sinks 127 units from the I_n node and none from I_p; the
     // rounding unit sinks one from I_p while cal is high
@@ -79,7 +91,24 @@ module lofcal_channel_model #(
     return en === 1'b1 ? i_a1 + i_dac : 0.0;
   endfunction
 
+  // Weight of a switched pair's Gm: after a delay from its select's last
+  // change it moves toward the select at a fixed rate, so a change that comes
+  // in the middle of a ramp carries on from where the ramp had got to.
+  function automatic real ramped(real weight, logic target, real since_ns);
+    real delay_ns, ramp_ns;
+    delay_ns = target === 1'b1 ? GM_ON_DELAY_NS : GM_OFF_DELAY_NS;
+    ramp_ns  = target === 1'b1 ? GM_ON_RAMP_NS : GM_OFF_RAMP_NS;
+    if (since_ns < delay_ns) return weight;
+    if (target === 1'b1) return weight + STEP_NS / ramp_ns < 1.0 ? weight + STEP_NS / ramp_ns : 1.0;
+    return weight - STEP_NS / ramp_ns > 0.0 ? weight - STEP_NS / ramp_ns : 0.0;
+  endfunction
+
   initial begin
+    started  = 1'b0;
+    weight12 = 0.0;
+    weight3  = 0.0;
+    since12  = 0.0;
+    since3   = 0.0;
     vin_last = 0.0;
     vp       = 0.0;
     i_last   = 0.0;
@@ -90,6 +119,21 @@ module lofcal_channel_model #(
 
   always #(STEP_NS) begin
     real rhs1, rhs2;
+
+    // switched pairs: a select that is there from the start needs no ramp
+    if (!started) begin
+      weight12 = sel12 === 1'b1 ? 1.0 : 0.0;
+      weight3  = sel3 === 1'b1 ? 1.0 : 0.0;
+      last12   = sel12;
+      last3    = sel3;
+      started  = 1'b1;
+    end
+    since12  = sel12 === last12 ? since12 + STEP_NS : 0.0;
+    since3   = sel3 === last3 ? since3 + STEP_NS : 0.0;
+    last12   = sel12;
+    last3    = sel3;
+    weight12 = ramped(weight12, sel12, since12);
+    weight3  = ramped(weight3, sel3, since3);
 
     // RC pole
     vin = inp - inn;

@@ -5,7 +5,7 @@
 xpole inp inn pp pn vss rc_pole
 
 xa1 vdd vss vbp pp pn vcm ser12 shu12 ser3 shu3 sp sn a1_core
-xdrive vdd vss sel12_b sel3_b ser12 shu12 ser3 shu3 a1_switch_drive
+xdrive vdd vss vcm sel12_b sel3_b ser12 shu12 ser3 shu3 a1_switch_drive
 xload vdd vss vcm ib_cm sp sn a1_load
 xdac vdd vss ib_dac d0_b d1_b d2_b d3_b d4_b d5_b d6_b cal_b sn sp trim_dac
 xtt vdd vss ib_op1 ib_op2 vcm sp sn outp outn tow_thomas

@@ -215,6 +215,118 @@ def test_main_fails_without_its_folder(monkeypatch, capsys):
     assert measure.main(["measure.py", "startup", "2"]) == 2
     assert measure.main(["measure.py", "iq", "4"]) == 2
     assert measure.main(["measure.py", "iq"]) == 1
+    assert measure.main(["measure.py", "blocker"]) == 1
+    assert measure.main(["measure.py", "blocker", "2"]) == 2
+
+
+# gain changes with a blocker
+
+BLOCKER = 15e6
+
+
+def blocker_files(tmp_path, first=3e-3, second=-1e-3, remainder=0.25, changes=(1e-6, 3e-6), hold_edge=False):
+    """Twin runs of 5 us: a 6 mV blocker feed-through at 30 dB in both, and in the run with the changes a
+    feed-through that moves smoothly to remainder times that over 1 us after the first change and back after
+    the second, with an in-band pulse after each change (first, then second, each decaying over 300 ns). The
+    run with the changes has an uneven time step."""
+    def share(time):
+        # raised cosine from 1 to remainder over 1 us after the first change, and back after the second
+        def towards(start):
+            x = min(max((time - start) / 1e-6, 0.0), 1.0)
+            return (1 - math.cos(math.pi * x)) / 2
+        return 1 - (1 - remainder) * (towards(changes[0]) - towards(changes[1]))
+
+    def output(time, changed):
+        feed = 6e-3 * math.sin(2 * math.pi * BLOCKER * time)
+        if not changed:
+            return feed
+        value = share(time) * feed
+        for change, size in zip(changes, (first, second)):
+            if time >= change:
+                value += size * math.exp(-(time - change) / 300e-9) * (1 - math.exp(-(time - change) / 20e-9))
+        return value
+
+    def select(time, changed):
+        if hold_edge and 2e-6 <= time < 2.5e-6:
+            return 0.0
+        return 0.0 if changed and changes[0] <= time < changes[1] else 1.8
+
+    rows_change, time = [], 0.0
+    while time <= 5e-6:
+        rows_change.append([time, output(time, True), select(time, True), 0.1 * math.sin(2 * math.pi * BLOCKER * time)])
+        time += 0.4e-9 if int(time / 1e-7) % 2 else 0.7e-9
+    rows_hold = [[t, output(t, False), select(t, False), 0.1 * math.sin(2 * math.pi * BLOCKER * t)]
+                 for t in ramp(0, 5e-6, 10001)]
+    names = ["time", "vout", "v(sel12)", "v(vd)"]
+    write(tmp_path / "blocker_change.dat", names, rows_change)
+    write(tmp_path / "blocker_hold.dat", names, rows_hold)
+
+
+def pulse_peak(size):
+    # the peak of size * exp(-t/300n) * (1 - exp(-t/20n))
+    peak_time = 20e-9 * math.log(1 + 300 / 20)
+    return abs(size) * math.exp(-peak_time / 300e-9) * (1 - math.exp(-peak_time / 20e-9))
+
+
+def test_blocker_step_known_answer(tmp_path):
+    blocker_files(tmp_path)
+    figures = measure.blocker_figures(tmp_path, 1.8)
+    # the one-period average of the pulse stays within a few percent of its peak
+    assert figures["step_30_18_mv"] == pytest.approx(pulse_peak(3e-3) * 1e3, rel=0.05)
+    assert figures["step_18_30_mv"] == pytest.approx(pulse_peak(1e-3) * 1e3, rel=0.1)
+    assert figures["step_mv"] == figures["step_30_18_mv"]
+    # without the average the difference holds three quarters of the feed-through
+    assert figures["difference_mv"] == pytest.approx(4.5, rel=0.15)
+    assert figures["feedthrough_mv"] == pytest.approx(6.0, rel=0.01)
+
+
+def test_blocker_step_takes_the_worst_change_in_either_order(tmp_path):
+    blocker_files(tmp_path, first=1e-3, second=-4e-3)
+    figures = measure.blocker_figures(tmp_path, 1.8)
+    assert figures["step_mv"] == pytest.approx(pulse_peak(4e-3) * 1e3, rel=0.05)
+    assert figures["step_18_30_mv"] == figures["step_mv"]
+    assert figures["step_30_18_mv"] == pytest.approx(pulse_peak(1e-3) * 1e3, rel=0.1)
+    blocker_files(tmp_path, first=-4e-3, second=1e-3)
+    figures = measure.blocker_figures(tmp_path, 1.8)
+    assert figures["step_mv"] == pytest.approx(pulse_peak(4e-3) * 1e3, rel=0.05)
+    assert figures["step_30_18_mv"] == figures["step_mv"]
+
+
+def test_blocker_step_ignores_the_feed_through_at_either_gain(tmp_path):
+    blocker_files(tmp_path, first=0.0, second=0.0, remainder=0.0)
+    figures = measure.blocker_figures(tmp_path, 1.8)
+    assert figures["step_mv"] < 0.2
+    assert figures["difference_mv"] == pytest.approx(6.0, rel=0.02)
+
+
+def test_blocker_needs_its_changes_and_a_still_twin(tmp_path):
+    blocker_files(tmp_path, changes=(1e-6, 9e-6))
+    with pytest.raises(measure.BadData):
+        measure.blocker_figures(tmp_path, 1.8)
+    blocker_files(tmp_path, hold_edge=True)
+    with pytest.raises(measure.BadData):
+        measure.blocker_figures(tmp_path, 1.8)
+
+
+def test_blocker_without_a_blocker_fails(tmp_path):
+    blocker_files(tmp_path)
+    path = tmp_path / "blocker_change.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + [" ".join(line.split()[:3] + ["0"]) for line in lines[1:]]) + "\n")
+    with pytest.raises(measure.BadData):
+        measure.blocker_figures(tmp_path, 1.8)
+
+
+def test_blocker_missing_or_garbled_files_fail(tmp_path):
+    blocker_files(tmp_path)
+    (tmp_path / "blocker_hold.dat").unlink()
+    with pytest.raises(measure.BadData):
+        measure.blocker_figures(tmp_path, 1.8)
+    blocker_files(tmp_path)
+    path = tmp_path / "blocker_change.dat"
+    path.write_text(path.read_text().replace("e-03", "e-0x", 1))
+    with pytest.raises(measure.BadData):
+        measure.blocker_figures(tmp_path, 1.8)
 
 
 # trim drift

@@ -187,3 +187,25 @@ def test_model_is_a_butterworth_at_the_design_values(tmp_path):
     assert figures["f3db"] == pytest.approx(1.92e6, rel=0.005)
     # 10 log10(1 + (5 / 1.92)^6)
     assert figures["atten_5mhz_db"] == pytest.approx(24.95, abs=0.1)
+
+
+# the soft gain change: pair 12's Gm ramps after its select moves
+
+def test_model_gm_ramps_after_its_delay(tmp_path):
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "ramp.vvp"),
+                    str(ROOT / "tests/cases/model_ramp/model_ramp_tb.sv"), str(ROOT / "rtl/lofcal_channel_model.sv")],
+                   check=True)
+    log = subprocess.run(["vvp", "-n", str(tmp_path / "ramp.vvp")], capture_output=True, text=True, check=True).stdout
+    shown = {fields[0]: (float(fields[1]), float(fields[2])) for fields in map(str.split, log.splitlines())
+             if len(fields) == 3}
+    assert set(shown) == {"before_off", "off_delay", "off_half", "off_done", "on_delay", "on_half", "on_done"}
+    # 1 mV through the pole at DC: 1.6 mS gives 1.6 uA and 0.4 mS without pair 12, each less one DAC unit
+    # of 0.43 uA at code 64
+    full, low = shown["before_off"][1], shown["off_done"][1]
+    assert full == pytest.approx(1.6e-6 - 0.43e-6, rel=0.01)
+    assert full - low == pytest.approx(1.2e-6, rel=0.01)
+    assert [shown[name][0] for name in ("before_off", "off_delay", "off_done")] == [1.0, 1.0, 0.0]
+    assert shown["off_half"][0] == pytest.approx(0.5, abs=0.03)
+    assert shown["off_half"][1] == pytest.approx((full + low) / 2, rel=0.03)
+    assert [shown[name][0] for name in ("on_delay", "on_done")] == [0.0, 1.0]
+    assert shown["on_half"][0] == pytest.approx(0.5, abs=0.05)
