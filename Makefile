@@ -11,8 +11,9 @@ include mk/cosim.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/plots.mk
+include mk/large_signal.mk
 
-.PHONY: all sim test unit signoff pending check-corner crossings clean
+.PHONY: all sim test unit signoff pending check-corner crossings large-signal clean
 
 all: cosim layout
 

@@ -2,10 +2,9 @@
 .include levels.sp
 .include logic_iq.sp
 .include source.sp
-* The comparator's last decisions need a tight tolerance. The pair keeps ngspice's
-* default solver, because with KLU its operating point at ss_cold failed every
-* stepping method and its transient fallback had not ended after 30 minutes.
-.options reltol=1e-4
+* The comparator's last decisions need a tight tolerance. KLU needs more DC
+* iterations than the default for the pair's operating point at ss_cold.
+.options reltol=1e-4 klu itl1=500
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.5

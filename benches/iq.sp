@@ -1,11 +1,6 @@
 I/Q pair with its logic, zero input: calibration, then gain 30, 18, 6, 18, 30 dB
 .param ttest=43u vos_i=0 vos_q=0
 .include frame_iq_logic.sp
-* KLU, with more DC iterations for the operating point at ss_cold, solves this
-* deck about a third faster at tt with the same figures. iq_offset keeps the
-* default solver, because with KLU its operating point at ss_cold falls back
-* to the transient one.
-.options klu itl1=500
 
 * gain 0, 1, 2, 1, 0 from 20 us, as in the channel bench
 vgain1 gain1 0 pwl(0 0 25u 0 25.002u {vdd} 30u {vdd} 30.002u 0)

@@ -27,8 +27,6 @@ cw_shu3 shu3 0 10f
 .tran 1n 4.2u 0 2n
 .csparam half = {vdd/2}
 .csparam ninety = {0.9*vdd}
-.csparam threshold = {0.5 + 0.55}
-.csparam above = {0.5 + 0.57}
 
 .control
 save v(ser12) v(shu12) v(ser3) v(shu3) vcm#branch
@@ -53,9 +51,10 @@ let fall3 = (shu3_on - ser3_off) * 1e9
 let dead_rise_ns = min(vecmin(rise12), vecmin(rise3))
 let dead_fall_ns = min(vecmin(fall12), vecmin(fall3))
 
-* highest gate voltage at which both switches of a pair are driven at once
-let both12 = (v(ser12) + v(shu12) - abs(v(ser12) - v(shu12))) / 2
-let both3 = (v(ser3) + v(shu3) - abs(v(ser3) - v(shu3))) / 2
+* highest gate voltage above vcm at which both switches of a pair are driven
+* at once; the shunt rests at vcm, and a switch conducts from some 0.45 V above
+let both12 = (v(ser12) + v(shu12) - abs(v(ser12) - v(shu12))) / 2 - 0.5
+let both3 = (v(ser3) + v(shu3) - abs(v(ser3) - v(shu3))) / 2 - 0.5
 let overlap_mv = 1000 * max(vecmax(both12), vecmax(both3))
 
 * gain change times, from the select edge until the last switch is 90 % on
@@ -66,17 +65,9 @@ meas tran shunted3 when v(shu3)=$&ninety rise=1
 let connect_us = max(connected12 - 101n, connected3 - 201n) * 1e6
 let shunt_us = max(shunted12 - 2.101u, shunted3 - 2.201u) * 1e6
 
-* series ramp rate where a switch at tt starts to conduct (vcm + 0.55 V)
-meas tran rise_a when v(ser12)=$&threshold rise=1
-meas tran fall_a when v(ser12)=$&threshold fall=1
-meas tran rise_b when v(ser12)=$&above rise=1
-meas tran fall_b when v(ser12)=$&above fall=1
-let ramp_rise_mv_ns = 20 / ((rise_b - rise_a) * 1e9)
-let ramp_fall_mv_ns = 20 / ((fall_a - fall_b) * 1e9)
-
 * charge the drive returns to vcm over both changes of both pairs
 let vcm_charge_pc = 1e12 * abs(integ(vcm#branch)[length(vcm#branch) - 1])
-print dead_rise_ns dead_fall_ns overlap_mv connect_us shunt_us ramp_rise_mv_ns ramp_fall_mv_ns vcm_charge_pc
+print dead_rise_ns dead_fall_ns overlap_mv connect_us shunt_us vcm_charge_pc
 .endc
 
 .end

@@ -155,12 +155,20 @@ mismatch column gives the range of the 20 samples.
      - channel_offset
      - extracted leaves
    * - Output step at a gain change, zero input, after trim
-     - 0.36 mV
-     - 0.44 mV
-     - 0.53 mV
-     - 0.42 to 0.45 mV
+     - 0.81 mV
+     - 1.49 mV
+     - 2.68 mV
+     - 1.13 to 3.76 mV
      - 10 mV max
      - channel
+     - extracted leaves
+   * - Output step at a gain change with a 15 MHz blocker of 100 mV peak differential
+     - 1.05 mV
+     - 1.05 mV
+     - 2.11 mV
+     -
+     - 10 mV max (own row)
+     - channel_blocker
      - extracted leaves
    * - DC gain at the 30 dB setting
      - 30.3
@@ -308,6 +316,131 @@ when two successive samples agree. A change of both bits, from 18 to 6 dB or
 back, therefore never passes through 30 dB. A gain other than 30 dB requested
 before or during calibration is applied one clock cycle after done.
 
+Gain changes with a blocker
+---------------------------
+
+A1's input switches change slowly, so that a gain change does not cut an
+out-of-band blocker off at an arbitrary phase. When a pair leaves the signal,
+its series switch is taken slowly through its own threshold, so the pair's
+gate is low-pass filtered through the weakening switch before it opens, and
+only then does the shunt ramp the gate to vcm. When a pair joins the signal,
+the shunt opens first and the series switch closes slowly. A replica of the
+switch sets where the ramps are slow at every corner, and the two switches of
+a pair are never on together (own rows ``switch_dead_time_rise`` and
+``switch_dead_time_fall``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+     - Source
+   * - Shunt 90 % on after the select falls (30 to 18 or 18 to 6 dB)
+     - 0.96 us
+     - 0.80 us
+     - 1.08 us
+     - switch_drive
+     - schematic
+   * - Series switch 90 % on after the select rises
+     - 1.39 us
+     - 1.63 us
+     - 1.18 us
+     - switch_drive
+     - schematic
+   * - Output step, 30 to 18 dB, 15 MHz blocker of 100 mV peak differential
+     - 0.67 mV
+     - 0.40 mV
+     - 0.90 mV
+     - channel_blocker
+     - extracted leaves
+   * - Output step, 18 to 30 dB, same blocker
+     - 1.05 mV
+     - 2.11 mV
+     - 1.39 mV
+     - channel_blocker
+     - extracted leaves
+   * - The blocker's own feed-through at 30 dB, peak
+     - 6.52 mV
+     - 3.47 mV
+     - 12.9 mV
+     - channel_blocker
+     - extracted leaves
+
+The ``channel_blocker`` bench runs the channel on static levels with the code
+at 64. Each run with the gain changes has a twin with the gain held at 30 dB
+and the same blocker, and the step is their difference averaged over one
+period of the blocker, as a decimation filter after the ADC would see it. The
+average is needed because the blocker's feed-through differs between the two
+gains (its plain difference peaks at 4.7 to 10.0 mV over the corners). Own row
+``output_step_blocker`` holds the step to the 10 mV of the zero-input limit
+at the three corners. With the first drive, whose switches turned in 0.2 ns,
+the same bench read 18.8 and 20.7 mV at tt.
+
+The real-number model ramps each switched pair's Gm linearly, 430 ns after
+its select falls over 220 ns, and 290 ns after it rises over 90 ns, from the
+series gate's passage through the switch threshold at tt.
+
+Large-signal figures
+--------------------
+
+These figures come from ``make large-signal CORNER=<corner>`` (the benches of
+``benches/large_signal.toml``, extracted leaves), outside CI and with no row.
+The channel runs on static selects with the code at 64, through the 200 Ohm a
+side source and into 1 pF a side. Input levels are the source's peak
+differential EMF, and dBV is 20 log10 of that peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, at 30 / 18 / 6 dB
+     - tt
+     - ss_cold
+     - ff_hot
+   * - THD at 0.5 V peak differential output, 200 kHz
+     - 0.083 / 0.169 / 0.347 %
+     - 0.147 / 0.310 / 0.679 %
+     - 0.067 / 0.123 / 0.318 %
+   * - Output 1 dB compression, V peak differential
+     - 0.99 / 0.98 / 0.96
+     - 1.76 / 1.54 / 0.91
+     - 0.81 / 0.80 / 0.80
+   * - Input 1 dB compression, dBV
+     - -29.0 / -17.0 / -5.2
+     - -23.8 / -13.0 / -5.6
+     - -30.7 / -18.7 / -6.7
+   * - In-band IIP3, tones at 1 and 1.25 MHz, dBV
+     - -8.9 / 0.1 / 9.3
+     - -10.7 / -2.0 / 7.2
+     - -8.4 / 1.1 / 9.4
+   * - Out-of-band IIP3, tones at 10 and 20.2 MHz, 30 dB only, dBV
+     - 14.5
+     - 14.7
+     - 13.5
+   * - A 1 mV tone at 1 MHz under a 15 MHz blocker of 0.1 / 0.4 / 1 V, 30 dB only, dB
+     - -0.03 / -0.44 / -2.45
+     - -0.03 / -0.50 / -2.64
+     - -0.03 / -0.46 / -2.65
+   * - Blocker that compresses that tone by 1 dB, 30 dB only
+     - 0.61 V (-4.3 dBV)
+     - 0.57 V (-4.9 dBV)
+     - 0.59 V (-4.6 dBV)
+
+At 30 dB the distortion comes from pair 12, the undegenerated pair, and the
+RC pole takes the out-of-band tones down before they reach it, which is why
+the out-of-band IIP3 lies some 23 dB above the in-band one. Compression of
+the output is set by op-amp 2 instead: one output reaches vss at the peak,
+and op-amp 2's CMFB does not hold the output common mode at that swing (0.42 V
+at tt, 0.38 V at ff_hot, 0.81 V at ss_cold), so the 1 dB point moves with it.
+A following ADC should expect the common mode to move once the output passes
+0.8 V peak differential. The selects are static in these runs, and the same
+runs on the hard-switching drive of the previous release gave the same
+figures within 0.005 dB.
+
 Power-up and enable
 -------------------
 
@@ -330,8 +463,8 @@ own DC offset, is amplified with the gain like the signal. The search also
 cancels it at 30 dB, but after a change to 18 or 6 dB the output moves by the
 gain difference times that offset. The ``channel`` bench with 1 mV applied at
 the input (``signoff sim signoff/lofcal_baseband.toml channel --corner tt --at
-vos=0.001 --samples 0``, extracted leaves) shows a step of 27.5 mV at the gain changes,
-against 0.44 mV with zero input. That offset must be removed ahead of the
+vos=0.001 --samples 0``, extracted leaves) shows a step of 27.4 mV at the
+gain changes, against 1.49 mV with zero input. That offset must be removed ahead of the
 channel, or tracked by the receiver.
 
 Real-number model
@@ -537,9 +670,9 @@ d_i[6:0] and d_q[6:0] to each channel's DAC, and reads cmp_q_i and cmp_q_q.
      - +-1000 uV
      - iq
    * - Output step of each channel at a gain change, zero input
-     - 0.37 mV
-     - 0.44 mV
-     - 0.53 mV
+     - 0.81 mV
+     - 1.49 mV
+     - 2.67 mV
      - 10 mV max
      - iq
    * - Calibration time of both channels from enable

@@ -442,18 +442,18 @@ KLU in the benches
    bandwidth imbalances moved by at most 0.0001 degree and 0.003 %, because
    each operating point converges only to ngspice's default tolerance.
 
-   The pair's transient decks keep the default solver. With KLU their
-   operating point at ss_cold failed dynamic gmin, true gmin and source
-   stepping, and ngspice fell back to its transient operating point. The
-   ``iq`` deck came through that way, but ``iq_offset`` had not finished after
-   30 minutes. A 1e15 Ohm shunt on every node (``rshunt``) let KLU's gmin
-   stepping converge for ``iq_offset`` but not for ``iq`` at the same corner,
-   so we did not rely on it. With the default solver every pair transient
-   reaches its operating point by gmin stepping except ``iq_offset`` at
-   ss_cold, which comes through ngspice's transient operating point (signoff
-   notes it for that bench), as the channel benches do (section "Open
-   points"). That run then calibrates and meets its rows, and takes about
-   8 min alone.
+   The pair's transient decks first kept the default solver, because with
+   KLU their operating point at ss_cold failed dynamic gmin, true gmin and
+   source stepping. With more DC iterations (``.options klu itl1=500``) and
+   the soft switch drive both decks converge by dynamic gmin stepping at
+   every corner, so ``frame_iq_logic.sp`` now uses KLU. Run side by side by
+   hand, ``iq_offset`` at ss_cold took 250 s with KLU against 288 s, with
+   every figure equal to the digits printed (residuals 92.8139 and
+   -92.7033 uV, gains 30.1133 and 30.1491). ``iq`` at tt took 347 s against
+   499 s, with the same residual, calibration time and power, and the step
+   read 3.294 mV against 3.305 mV in signoff's own run of the default
+   solver. Its own runs of the same deck can differ from a hand run in the
+   last digits (93.90 against 92.81 uV for that ``iq_offset`` residual).
 
 CI time with the pair
    ``.ci/run`` on a clean clone with an empty HOME took 1672 s (27 min 52 s)
@@ -480,16 +480,6 @@ CI time with the pair
    does not hold 30 minutes with any margin. The signoff runs used 14 to 20
    workers on the 8 cores for the first 1300 s, then 8, and 3 to 5 for the
    last 300 s (the faults, which start once every row has run).
-
-   We tried KLU on the pair's transients again, with the DC iteration
-   limit raised (``.options klu itl1=500``). Its operating point at ss_cold
-   then converged by dynamic gmin stepping for ``iq`` (more gmin or source
-   steps did not help). That run took 9 min 38 s against 10 min 56 s on the
-   default solver, eight runs at once. ``iq_offset`` at ss_cold still fell
-   back to the transient operating point, and had not finished after 13
-   minutes. One solver for every corner of a deck would gain about 12 % on
-   ``iq``, and nothing on ``iq_offset``, so the pair keeps the default
-   solver.
 
 Where the I/Q imbalance comes from
    With one bias and one controller, I and Q differ only in what each channel
@@ -612,6 +602,294 @@ vlnggen output name
    its own. The make rule runs it without that option, checks for the file and
    renames it.
 
+Gain changes with a blocker
+---------------------------
+
+A gain change cut the blocker off at an arbitrary phase
+   With the first drive every switch turned in about 0.2 ns. With a 15 MHz
+   blocker of 100 mV peak differential at the input, the ``channel_blocker``
+   bench (extracted leaves, tt) read 18.8 mV at the change from 30 to 18 dB
+   and 20.7 mV at 18 to 30 dB, against 0.44 mV with zero input. Pair 12's
+   gate carries the blocker after the RC pole, about 13 mV peak
+   differential, and cutting it off at some phase leaves in-band energy that
+   the biquad passes. We worked the drive out on a scratch bench: the
+   extracted A1 core, the RC pole, lofcal_bias and a1_load, with op-amp 1's
+   virtual grounds as ideal sources and the biquad applied to the summing
+   current in Python. With ideal 0.2 ns switch waveforms it gave 9.2 and
+   11.0 mV, and the same waveforms in the whole channel gave the same, so
+   about half of the 19 to 21 mV came from the drive's fast edges through
+   the core's wiring.
+
+A ramp must be slow where the switch stops conducting
+   A slow series gate filters the blocker only while the switch's resistance
+   climbs from about 1/(2 pi 15 MHz C_g), some 3 kOhm against pair 12's
+   3.5 pF, to a few tens of kOhm. That takes about 100 mV of gate voltage
+   near vcm plus the switch threshold. What the gate holds afterwards is a
+   sample of the blocker, attenuated according to how slowly the resistance
+   grew, and the gate keeps it until the shunt pulls it to vcm. On the
+   scratch bench at tt, a linear ramp of the series gate over the whole
+   swing at 4, 2.5, 1.5 and 1 mV/ns gave 113, 23, 14 and 1.9 mV at 30 to
+   18 dB, and an RC ramp to vss with a time constant of 0.6 and 1.0 us gave
+   36 and 3.9 mV. A ramp that slow over the whole swing takes 1.5 to 2 us.
+   The drive is therefore fast away from the threshold and slow only near
+   it. On the way down a long copy of the switch, diode-connected to vcm,
+   brings the gate quickly to about 100 mV above the threshold and fades
+   there, and R_off (1.2 MOhm to vcm) takes the gate through the threshold
+   at about 0.5 mV/ns. A replica of the switch, also sourced at vcm, then
+   tells when the switch is off, and only then is the gate pulled to vss and
+   the shunt ramped on. On the way up a precharge brings the gate to 0.67 V,
+   well below every threshold, and R_on (600 kOhm to vdd) does the rest.
+
+The shunt closed before the series switch had opened
+   In a first version the shunt waited for the series gate to pass a NOR
+   gate's input threshold. At ff_hot that threshold, about 1.05 V, lies above
+   the point where the series switch stops conducting, so both switches
+   conducted at once with 1.03 V on both gates, and the step read 16 mV. The
+   shunt now waits for the replica and for a level detector whose weak plain
+   pMOS holds its threshold at 0.65 to 0.68 V at every corner.
+
+The replica tripped while the switch still conducted
+   With a replica of one switch against its 0.5 uA load, the replica tripped
+   at ss_cold while the gate still carried 8.5 mV peak to peak of the
+   blocker, and the pull-down that follows cut it off: 7.5 and 7.8 mV at two
+   of four blocker phases (scratch bench). The replica is now four switches
+   wide, which moves the trip some 40 mV lower, and the same phases gave
+   0.56 and 0.60 mV.
+
+A fast precharge ran into the threshold
+   A precharge that stopped when the replica began to conduct overshot by
+   some 100 mV, because the replica's drain moves slowly against its weak
+   load, and the step at 18 to 30 dB rose to 4.4 mV at tt (scratch bench).
+   The precharge now stops at the level detector, and the slow rise through
+   R_on covers the threshold at 0.6 to 1.7 mV/ns.
+
+The zero-input step grew with the time the gate floats
+   With soft switching each gate floats for some 300 ns between the shunt's
+   opening and the series switch's turn-on. The drawn core routes the shu3
+   rail past g3p with 0.65 fF and past g3n with 0.27 fF, so the shunt gate's
+   fall left 0.56 mV between pair 3's gates, and the zero-input step at 6 to
+   18 dB read 3.3 mV at tt (``channel`` bench, extracted leaves) where hard
+   switching gave 0.44 mV. The shunt gate now rests at vcm rather than vss,
+   which halves its swing after the opening, and the step read 1.49 mV.
+   The rail's asymmetry itself belongs to the core's layout.
+
+The soft drive at the three corners
+   With the drive as committed (``signoff run signoff/lofcal_baseband.toml``,
+   extracted leaves; ``switch_drive`` on the drive's schematic alone):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Step with the blocker, 30 to 18 dB, mV
+        - 0.67
+        - 0.40
+        - 0.90
+      * - Step with the blocker, 18 to 30 dB, mV (row ``output_step_blocker``)
+        - 1.05
+        - 2.11
+        - 1.39
+      * - Plain difference of the twins, mV
+        - 5.80
+        - 4.67
+        - 10.0
+      * - The blocker's feed-through at 30 dB, peak, mV
+        - 6.52
+        - 3.47
+        - 12.9
+      * - Step with the blocker under ``fault_ramp_lost``, mV
+        - 87.6
+        - 13.7
+        - 109.8
+      * - Zero-input step, mV (``channel``)
+        - 1.49
+        - 2.68
+        - 0.81
+      * - Step with 18 dB from enable, mV (``channel_gain18``)
+        - 0.75
+        - 1.02
+        - 0.54
+      * - Shunt 90 % on after the select falls, us
+        - 0.96
+        - 0.80
+        - 1.08
+      * - Series switch 90 % on after the select rises, us
+        - 1.39
+        - 1.63
+        - 1.18
+
+   The plain difference of the twins holds the change of feed-through
+   between the gains, three quarters of the 30 dB feed-through, so at ff_hot
+   it reaches 10 mV with no disturbance at all in band. The row therefore
+   judges the difference averaged over one period of the blocker. The
+   planted fault, the ramp capacitor left out, leaves each series gate on
+   some 0.15 pF of gates, and the row catches it at every corner, by the
+   smallest margin at ss_cold. In the zero-input mismatch run the step spread
+   from 1.13 to 3.76 mV.
+
+Large-signal figures
+--------------------
+
+``make large-signal`` runs the five benches of ``benches/large_signal.toml``
+at one corner (``CORNER=tt`` unless given), three at a time, and prints one
+table. It is not part of CI and holds no row. Every bench simulates the
+channel with the five drawn leaves extracted (A1 core, both op-amps,
+comparator and trim DAC) and the rest as schematics, driven through the 200
+Ohm a side source of ``benches/source.sp`` with 1 pF on each output. The
+selects are static sources that the decks switch with ``alter``, and the DAC
+stays at code 64 without a calibration, which leaves -8.4 mV at the output
+at tt (half an LSB, -0.27 mV at the input). Input levels are the peak
+differential EMF of that source (vd), in V and in dBV, where dBV is 20 log10
+of the peak.
+
+``benches/large_signal.py`` reads each run's data and takes every tone by a
+DFT over the whole common periods at the end of the run, integrated exactly
+on the straight lines between the simulator's samples. Each deck starts
+writing just before its settling ends, so the window never holds the
+start-up. An IM3 product is referred to the input by the small-signal gain
+at its own frequency, from an ac run in the same deck, and IIP3 = sqrt(A^3 /
+A_IM3,in), with A the level of each tone. The script refuses an intercept
+whose product grows by less than 2.5 or more than 3.5 dB per dB between the
+lowest and highest level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Input
+     - Figures
+     - Settling, window, step cap
+   * - ``thd``
+     - 200 kHz, sized from the ac gain for 0.5 V peak at the output
+     - THD over harmonics 2 to 9
+     - 3 us, 5 us, 10 ns
+   * - ``compression``
+     - 200 kHz for 0.1 V, then 0.63 to 2.5 V at the output in 1 dB steps
+       (as if linear)
+     - 1 dB point against the gain at 0.1 V, at the output and the input
+     - 3 us, 5 us, 50 ns
+   * - ``iip3``
+     - 1 and 1.25 MHz, each tone 0.1, 0.14 and 0.2 V at the output
+     - IIP3 of the worse product (0.75 or 1.5 MHz) at the lowest level, and
+       its growth in dB per dB
+     - 3 us, 4 us, 10 ns
+   * - ``iip3_oob``
+     - 10 and 20.2 MHz, 0.1 and 0.2 V each, 30 dB
+     - IIP3 from the product at 0.2 MHz, and its growth
+     - 2.5 us, 5 us, 1 ns
+   * - ``blocker``
+     - 1 MHz at 1 mV, with a 15 MHz blocker of 0, 0.1, 0.2, 0.4, 0.6, 0.8
+       and 1 V, 30 dB
+     - change of the small tone's gain, and the blocker that takes 1 dB
+     - 2 us, 1 us, 1 ns
+
+The small tone of the ``blocker`` bench sits at 1 MHz rather than 200 kHz
+because its common period with the 15 MHz blocker is then 1 us, not 5 us.
+Each run of a 1 ns bench takes about 40 s at tt, so that choice keeps the
+bench near five minutes.
+
+Results
+~~~~~~~
+
+Every figure below comes from ``make large-signal CORNER=<corner>``, that is
+``signoff sim benches/large_signal.toml <bench> --corner <corner> --samples
+0`` for each bench, on the design with the soft switch drive, with the five
+drawn leaves extracted. The selects are static in these benches, so the
+switching itself does not enter them. Run at tt and ss_cold on the design
+just before the soft drive came in, every figure agreed with these within
+0.005 dB, so none of them improves or worsens with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - THD at 0.5 V peak output, 200 kHz, 30 / 18 / 6 dB
+     - 0.083 / 0.169 / 0.347 %
+     - 0.147 / 0.310 / 0.679 %
+     - 0.067 / 0.123 / 0.318 %
+   * - Output 1 dB point, V peak, 30 / 18 / 6 dB
+     - 0.99 / 0.98 / 0.96
+     - 1.76 / 1.54 / 0.91
+     - 0.81 / 0.80 / 0.80
+   * - Input 1 dB point, dBV, 30 / 18 / 6 dB
+     - -29.0 / -17.0 / -5.2
+     - -23.8 / -13.0 / -5.6
+     - -30.7 / -18.7 / -6.7
+   * - In-band IIP3 (1 and 1.25 MHz), dBV, 30 / 18 / 6 dB
+     - -8.9 / 0.1 / 9.3
+     - -10.7 / -2.0 / 7.2
+     - -8.4 / 1.1 / 9.4
+   * - IM3 growth over the levels, dB per dB, 30 / 18 / 6 dB
+     - 3.00 / 3.00 / 3.04
+     - 3.00 / 3.01 / 3.06
+     - 3.16 / 3.09 / 3.07
+   * - Out-of-band IIP3 (10 and 20.2 MHz), dBV, 30 dB
+     - 14.5 (5.33 V)
+     - 14.7 (5.41 V)
+     - 13.5 (4.74 V)
+   * - IM3 growth out of band, dB per dB
+     - 2.95
+     - 2.93
+     - 2.96
+   * - Small tone's change with a 0.1 / 0.4 / 1 V blocker, dB
+     - -0.03 / -0.44 / -2.45
+     - -0.03 / -0.50 / -2.64
+     - -0.03 / -0.46 / -2.65
+   * - Blocker that takes 1 dB off the small tone, dBV
+     - -4.3 (0.61 V)
+     - -4.9 (0.57 V)
+     - -4.6 (0.59 V)
+
+In one run at tt the five benches took 61 s (``thd``), 275 s
+(``compression``), 153 s (``iip3``), 251 s (``iip3_oob``) and 299 s
+(``blocker``), and the whole target 7.5 minutes. With more jobs on the
+machine the target took 11.3 minutes at tt, 10.6 at ss_cold and 11.4 at
+ff_hot, with the ``blocker`` bench the longest at 7.5 to 8.4 minutes.
+
+At 30 dB the distortion behaves like one cubic term at A1's input, where the
+undegenerated pair 12 carries three quarters of the Gm. The in-band IIP3 at
+tt gives a cubic term of about 13 per V squared (against the linear term) at
+A1's differential input, behind the RC pole, and that term predicts the
+other 30 dB figures: HD3 of 0.083 % at 16 mV and 200 kHz (0.083 %
+simulated), an out-of-band IIP3 23.7 dB above the in-band one because the
+pole takes 14.5 and 20.5 dB off the tones at 10 and 20.2 MHz (23.4 dB
+simulated), and a 1 dB blocker of 0.59 V at 15 MHz, where the pole takes 18
+dB (0.61 V simulated). At 18 and 6 dB the degenerated pairs 3 and 1 carry
+the signal with larger inputs, so the input-referred IIP3 rises by only 9 dB
+for each 12 dB of gain.
+
+The 1 dB point is not set by pair 12, which sees about 36 mV peak there at
+tt, while the cubic term alone would take 1 dB only near 0.1 V. It is set by
+op-amp 2's outputs, one of which reaches vss (13 mV at tt) at the peak. How
+far the other output then goes depends on the output common mode, and op-amp
+2's CMFB does not hold it at that swing: at tt it falls from 0.50 to 0.42 V
+and at ff_hot to 0.38 V, so the outputs stop at 0.9 and 0.8 V peak
+differential, while at ss_cold it rises to 0.81 V and the outputs swing
+nearly rail to rail (1.6 V differential at 1.62 V). At that ss_cold peak the
+tail of the CMFB's sense device on the high output has only 88 mV across it
+(0.34 V at tt), likely too little to keep it saturated, so that sense branch
+no longer follows the output. We have not traced the loop further. A
+following ADC sees the common mode move between about 0.38 and 0.81 V once
+the output passes 0.8 V peak differential. At 6 dB the input reaches about
+0.5 V peak at the 1 dB point, where the degenerated pair 1 compresses as
+well, so at ss_cold the 6 dB point stays at 0.91 V while the other gains go
+on to the rails.
+
+The decks use KLU. On the ``thd`` deck it gave the default solver's THD to
+four digits (0.08333 % at 30 dB) and its fundamental to six, and on the
+``blocker`` deck the same change at 0.6 V to 1e-5 dB (-0.96567 against
+-0.96566 dB). Halving the 1 ns step cap moved that change by 0.002 dB and
+the out-of-band IM3 product by 0.5 % (0.02 dB of IIP3). The 200 kHz runs
+read the same THD from 2 us after the start on, the small tone under a 0.6 V
+blocker had settled within 2e-4 after 2 us, and the out-of-band product
+within 2e-5 after 2.5 us.
+
 Open points
 -----------
 
@@ -620,6 +898,11 @@ operating point at t = 0 converges only through ngspice's transient fallback,
 which signoff notes for the ``channel`` bench. The run goes on from there
 through the bias start-up at en, which the ``startup`` bench also covers, but
 the powered-down nodes have no defined level yet.
+
+Op-amp 2's CMFB does not hold the output common mode once the output swings
+past about 0.8 V peak differential (section "Large-signal figures"): it falls
+to 0.38 V at ff_hot and rises to 0.81 V at ss_cold, where the CMFB sense
+device's tail has 88 mV left. The loop has not been traced further.
 
 The own-well islands of pairs 3 and 1 have no dummy devices at their ends,
 while pair 12's rows, the tails and the resistor array do. The plan asks for
@@ -708,16 +991,22 @@ bias core was cascoded.
      - 2.00
      - 2.00
      - 2.00
-   * - Switch dead time, ns (switch_drive)
-     - 5.3
-     - 2.1
-     - 4.0
-     - 2.7
+   * - Switch dead time, ns (switch_drive, soft drive)
+     - 24.8
+     - 31.8
+     - 44.7
+     - 22.1
    * - Biquad f0 MHz, Q (biquad)
      - 2.32, 1.15
      - 1.49, 1.06
      - 2.27, 1.15
      - 2.53, 1.08
+
+The dead-time row is from the soft switch drive, run alone at each crossing
+(``signoff sim benches/crossings.toml switch_drive --corner CORNER``,
+schematic). There the shunt is 90 % on 0.56 to 1.08 us after its select falls,
+and the series switch 90 % on 0.97 to 1.79 us after it rises, the longest at
+ff_cold_1v98_rchigh, where R_on and the ramp capacitor are both high.
 
 Before the cascode, the same run gave gm*R_B of 1.39 to 1.69 and
 gain_step_1 of 12.54 dB at ff_cold_1v98_rchigh, a miss of the 12.5 dB limit
@@ -741,11 +1030,24 @@ op-amp margins and crossovers), and CI runs it.
 Figures away from the expected
 ------------------------------
 
-With the extracted core the output step at the gain changes is 0.36 to
-0.52 mV over the corners and 0.42 to 0.46 mV in the mismatch run, where the
-schematic gave under 0.001 mV at zero input (``channel`` bench). It is still
-a twentieth of the 10 mV limit, and it has not been broken down between the
-switches' charge and the drawn wiring.
+With hard switching and the extracted core the output step at the gain
+changes was 0.36 to 0.52 mV over the corners and 0.42 to 0.46 mV in the
+mismatch run, where the schematic gave under 0.001 mV at zero input
+(``channel`` bench). With the soft drive it is 0.81 to 2.68 mV over the
+corners and 1.13 to 3.76 mV in the mismatch run, where a few percent more
+than before was expected. The pair's gate now floats for some 300 ns between
+the shunt's opening and the series switch's turn-on, and what the drawn
+wiring couples into it unequally in that time stays at the output until the
+series switch conducts (section "Gain changes with a blocker"). The worst is
+still a third of the 10 mV limit. With 18 dB requested from enable the step
+is 0.54 to 1.02 mV, against 0.065 to 0.068 mV before, for the same reason.
+
+A change from 18 to 30 dB has its series switch 90 % on 1.18 to 1.63 us
+after the select rises, rather than the 1 us planned, because R_on's last
+tenth of the swing is an exponential tail. The switch conducts well before
+that: at tt the series gate passes vcm + 0.55 V 0.33 us after the edge
+(``switch_drive`` bench at tt, schematic), and the model's Gm ramp ends
+380 ns after the edge.
 
 The mismatch spread of the first gain step widened from 11.98 to 12.21 dB in
 the first build (schematic) to 11.69 to 12.15 dB with the extracted core, the

@@ -297,7 +297,8 @@ parts were read against the netlists and benches: probes out of the product
 netlists, the op-amp, comparator and DAC drawn, the I/Q pair with one bias
 and one controller, and the large-signal figures. R22, R23 and R28 belong to
 the pair, which is built and held by the rows of ``signoff/lofcal_iq.toml``.
-R27 belongs to the blocker work, which is not built yet.
+R27 belongs to the blocker work, which is built and held by its own row and
+planted fault in ``signoff/lofcal_baseband.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +360,10 @@ R27 belongs to the blocker work, which is not built yet.
        recorded before and after each extraction (design notes, "CI time
        with the drawn leaves"). The decks that solve the extracted channel's
        operating points, sweeps and frames use KLU where it gives the
-       default solver's figures (design notes, "KLU in the benches").
+       default solver's figures (design notes, "KLU in the benches"). The
+       blocker bench runs on static levels and a fixed code, two runs of
+       4.3 us a corner switched with ``alter``, with its step capped at
+       2 ns, and the pair's zero-input deck uses KLU.
      - The CI time of each landing on a clean clone, under 30 minutes on 8
        cores. With the pair, two runs of the same benches took 27 min 52 s
        and 31 min 26 s, so this landing's CI time is unmet on a slower
@@ -385,10 +389,15 @@ R27 belongs to the blocker work, which is not built yet.
        step, and the series switch's turn-on is not slowed.
      - moderate
      - The step is the difference of twin runs with the same blocker, with
-       and without the change, and the series switch is slowed at turn-on
-       and turn-off.
-     - The blocker row and its planted fault, not built yet
-       (``signoff/pending``).
+       and without the change, averaged over one period of the blocker,
+       because the feed-through itself differs between the two gains (its
+       plain difference reaches 10 mV at ff_hot). The series switch is
+       slowed through its threshold at turn-on and turn-off, at a point that
+       a replica of the switch finds at every corner.
+     - Own row ``output_step_blocker`` at the three corners (1.05, 2.11 and
+       1.39 mV at tt, ss_cold and ff_hot), and the planted fault
+       ``fault_ramp_lost`` (the ramp capacitor left out), which it fails at
+       every corner (87.6, 13.7 and 109.8 mV).
    * - R28
      - Verilator is two-state, so a Q search register left out of the reset
        reads 0 in every ngspice run and no row fails.

@@ -39,7 +39,7 @@ below).
 
 The figures below come from `signoff run signoff/lofcal_baseband.toml` in
 `.ci/run` on a clean clone of this design, which ended in `SIGNOFF PASS`.
-Every bench that contains the channel (`channel`, `channel_offset`,
+Every bench that contains the channel (`channel`, `channel_offset`, `channel_blocker`,
 `channel_gain18`, `ac`, `noise`, `stability`, `startup`, `drift`, `model`)
 simulates the extracted layouts of the A1 core, both op-amps, the comparator
 and the trim DAC, with lofcal_bias, a1_load, a1_switch_drive, the RC pole and
@@ -57,8 +57,9 @@ fixed-seed samples at tt.
 | Residual with -20 mV applied | within +-1000 uV | -167 uV | | | channel_offset | extracted leaves |
 | Residual with -10 / +10 mV applied | within +-1000 uV | 17 / -17 uV | -160 to 160 uV | | channel_offset | extracted leaves |
 | Residual with -24 mV applied, ss_cold | within +-1000 uV | | -221 uV | | channel_offset | extracted leaves |
-| Output step at the gain changes | at most 10 mV | 0.44 mV | 0.36 to 0.53 mV | 0.42 to 0.45 mV | channel | extracted leaves |
-| Output step, 18 dB requested from enable | at most 10 mV | 0.065 mV | 0.065 to 0.068 mV | | channel_gain18 | extracted leaves |
+| Output step at the gain changes | at most 10 mV | 1.49 mV | 0.81 to 2.68 mV | 1.13 to 3.76 mV | channel | extracted leaves |
+| Output step, 18 dB requested from enable | at most 10 mV | 0.75 mV | 0.54 to 1.02 mV | | channel_gain18 | extracted leaves |
+| Output step at 30 to 18 and 18 to 30 dB with a 15 MHz blocker of 100 mV peak differential | at most 10 mV (own row) | 1.05 mV | 1.05 to 2.11 mV | | channel_blocker | extracted leaves |
 | Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.70 to 12.25 dB | ac | extracted leaves |
 | Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.82 to 12.10 dB | ac | extracted leaves |
 | DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.3 to 31.0 | | ac | extracted leaves |
@@ -80,6 +81,13 @@ fixed-seed samples at tt.
 The zero-input residual sits near half an LSB by construction. The DAC's
 differential current is an odd number of units, so with no offset the search
 ends one unit, half an LSB, from zero (0.27 mV input-referred at tt).
+
+A1's input switches change slowly, each series switch passing its threshold
+at some hundreds of millivolts a microsecond, at a point that a replica of the
+switch finds at every corner, so a gain change does not cut an out-of-band
+blocker off at an arbitrary phase. With the first drive, whose switches
+turned in 0.2 ns, the same 15 MHz blocker gave steps of 18.8 and 20.7 mV at
+tt (`doc/design_notes.rst`, "Gain changes with a blocker").
 
 The real-number model, the logic and its flow are judged in the same run:
 
@@ -110,6 +118,7 @@ The same run holds the planted faults, each a patch in `tests/faults/`:
 | `fault_centroid_break` | one unit of pair 12 wired to the other side in the layout | `gain_step_1` |
 | `fault_degeneration_half` | two segments of R_D3 in parallel, in the schematic and the layout | `gain_step_1`, and as `fault_degeneration_half_model` the own row `model_step_1` |
 | `fault_sar_keep_inverted` | the search's keep decision inverted | `logic_bench`, and in the pair's configuration as `fault_sar_keep_inverted_iq` the own row `logic_iq_bench` |
+| `fault_ramp_lost` | the switch drive's ramp capacitor left out | the own row `output_step_blocker` at every corner (87.6, 13.7 and 109.8 mV at tt, ss_cold and ff_hot) |
 
 At ff_hot the halved Miller capacitors move op-amp 1's crossover only to 61.3
 times f_rc, inside its window, because the drawn op-amp adds about 0.12 pF
@@ -151,7 +160,7 @@ channels.
 | -3 dB bandwidth imbalance, 30 dB (stretch) | within +-0.5 % | | | -0.25 to 0.23 % | iq_ac |
 | Residual of I / Q, +10 mV at I and -10 mV at Q | within +-1000 uV | -17 / 17 uV | -160 to 160 uV | | iq_offset |
 | Residual of I / Q, zero input | within +-1000 uV | -271 / -271 uV | -317 to -220 uV | | iq |
-| Output step of I / Q at the gain changes | at most 10 mV | 0.44 / 0.44 mV | 0.37 to 0.53 mV | | iq |
+| Output step of I / Q at the gain changes | at most 10 mV | 1.49 / 1.49 mV | 0.81 to 2.67 mV | | iq |
 | Calibration time of both channels | at most 20 us | 18.3 us | 18.3 us | | iq |
 | Power of the pair after calibration | at most 14 mW | 6.37 mW | | | iq |
 | Pair's logic testbench failures, 29 checks | 0 | 0 | | | logic_iq |
@@ -263,6 +272,10 @@ Two commands do everything, set-up included:
 `make flow` runs the OpenROAD flow on lofcal_ctrl alone into `build/flow`,
 `make flow-iq` the same on the pair's controller lofcal_iq_ctrl into
 `build/flow_iq`, and `make plots` redraws the datasheet's curves from a sign-off run's folders.
+`make large-signal` runs the channel's large-signal benches at one corner
+(`CORNER=tt` unless given) outside CI and prints one table: THD, output 1 dB
+compression, in-band and out-of-band IIP3, and a small tone's compression
+under a 15 MHz blocker (results in `doc/datasheet.rst`).
 
 Tools needed: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus
 Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with the OpenROAD flow
@@ -280,7 +293,7 @@ failed is on the pending list.
 | `rtl/` | lofcal_ctrl (one or two channels), the pair's top lofcal_iq_ctrl, a d_cosim wrapper of each, and the real-number models lofcal_channel_model and lofcal_iq_model |
 | `flow/` | the OpenROAD flow's shared settings, constraints, hooks and run script, with a configuration for lofcal_ctrl and one for lofcal_iq_ctrl (`flow/iq/`) |
 | `layout/` | one Magic script a drawn leaf, and the painting helpers they share |
-| `benches/` | the ngspice decks, the product levels that they include (`levels.sp`) and the copies with loop probes for the benches that break or drive a loop (`probed.sp`), the command benches (trim drift, model, logic, flow) with their testbenches, the measurement code and the crossed-corner configuration and script |
+| `benches/` | the ngspice decks, the product levels that they include (`levels.sp`) and the copies with loop probes for the benches that break or drive a loop (`probed.sp`), the command benches (trim drift, model, logic, flow) with their testbenches, the measurement code, the crossed-corner configuration and script, and the large-signal configuration (`large_signal.toml`) with its benches and script |
 | `signoff/` | the configurations, the exact copy of the locked limits, the pending list |
 | `tests/` | tests of the measurement code and of the bench copies against the levels, inputs written for them (`cases/`), planted faults (`faults/`) |
 | `doc/` | datasheet, design review, design notes, the records of attempts at an unmet row (`attempts/`), plot scripts and their pictures |
