@@ -492,6 +492,13 @@ clipping and the common modes are not modelled.
      - 1.2, 0.3, 0.1 mS
      - each pair's transconductance, switched by sel12 and sel3 (pair 1 is
        always on)
+   * - GM_OFF_DELAY_NS, GM_OFF_RAMP_NS
+     - 430, 220
+     - after sel12 or sel3 falls, the delay and the linear ramp of that
+       pair's Gm to zero
+   * - GM_ON_DELAY_NS, GM_ON_RAMP_NS
+     - 290, 90
+     - the same after the select rises
    * - IOS12, IOS3, IOS1
      - 0
      - each pair's offset current, present at every gain
@@ -508,7 +515,10 @@ clipping and the common modes are not modelled.
      - 2
      - time step
 
-The defaults are the design values. The ``model`` bench simulates A1 with its
+The defaults are the design values. The Gm ramps keep theirs at every corner:
+they place each ramp where the switch drive's series gate passes the switch
+threshold at tt (``switch_drive`` bench, schematic), about 50 mV either side
+of it. The ``model`` bench simulates A1 with its
 own bias and load (its Gm at the three settings and the pole with the source),
 the biquad in place and the DAC unit at each corner, writes them as the
 model's parameters, and compares the model with the transistor channel's ac

@@ -14,8 +14,9 @@ xpair3 vdd vss vcm sel3 ser3 shu3 a1_switch_drive_pair
 * sel falling: ser falls toward vcm through R_off and a weak copy of the
 *   switch, slowly near the threshold; once the replica is off ser is pulled to
 *   vss, and once ser is below every switch threshold the shunt ramps on.
-* sel rising: the shunt ramps off; once it is off, ser is precharged quickly
-*   until the replica starts to conduct, then rises slowly through R_on.
+* sel rising: the shunt ramps off to vcm; once it is off, ser is precharged
+*   quickly to a level far below every switch threshold, then rises slowly
+*   through R_on.
 .subckt a1_switch_drive_pair vdd vss vcm sel ser shu
 
 * input buffer
