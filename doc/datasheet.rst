@@ -163,9 +163,9 @@ mismatch column gives the range of the 20 samples.
      - channel
      - extracted leaves
    * - Output step at a gain change with a 15 MHz blocker of 100 mV peak differential
-     - 1.05 mV
-     - 1.05 mV
-     - 2.11 mV
+     - 1.01 mV
+     - 1.01 mV
+     - 2.13 mV
      -
      - 10 mV max (own row)
      - channel_blocker
@@ -354,13 +354,13 @@ a pair are never on together (own rows ``switch_dead_time_rise`` and
    * - Output step, 30 to 18 dB, 15 MHz blocker of 100 mV peak differential
      - 0.67 mV
      - 0.40 mV
-     - 0.90 mV
+     - 0.74 mV
      - channel_blocker
      - extracted leaves
    * - Output step, 18 to 30 dB, same blocker
-     - 1.05 mV
-     - 2.11 mV
-     - 1.39 mV
+     - 1.01 mV
+     - 2.13 mV
+     - 1.50 mV
      - channel_blocker
      - extracted leaves
    * - The blocker's own feed-through at 30 dB, peak

@@ -674,8 +674,9 @@ The zero-input step grew with the time the gate floats
    The rail's asymmetry itself belongs to the core's layout.
 
 The soft drive at the three corners
-   With the drive as committed (``signoff run signoff/lofcal_baseband.toml``,
-   extracted leaves; ``switch_drive`` on the drive's schematic alone):
+   With the drive as committed (``signoff run signoff/lofcal_baseband.toml``
+   in the clean-clone run of 28 min 13 s below, extracted leaves;
+   ``switch_drive`` on the drive's schematic alone):
 
    .. list-table::
       :header-rows: 1
@@ -687,11 +688,11 @@ The soft drive at the three corners
       * - Step with the blocker, 30 to 18 dB, mV
         - 0.67
         - 0.40
-        - 0.90
+        - 0.74
       * - Step with the blocker, 18 to 30 dB, mV (row ``output_step_blocker``)
-        - 1.05
-        - 2.11
-        - 1.39
+        - 1.01
+        - 2.13
+        - 1.50
       * - Plain difference of the twins, mV
         - 5.80
         - 4.67
@@ -702,8 +703,8 @@ The soft drive at the three corners
         - 12.9
       * - Step with the blocker under ``fault_ramp_lost``, mV
         - 87.6
-        - 13.7
-        - 109.8
+        - 13.5
+        - 110.1
       * - Zero-input step, mV (``channel``)
         - 1.49
         - 2.68
@@ -729,6 +730,34 @@ The soft drive at the three corners
    some 0.15 pF of gates, and the row catches it at every corner, by the
    smallest margin at ss_cold. In the zero-input mismatch run the step spread
    from 1.13 to 3.76 mV.
+
+CI time with the soft switching
+   The first clean-clone ``.ci/run`` of this design, with the blocker bench
+   on 4.3 us runs, took 1837 s (30 min 37 s). Its run times, each from its
+   run folder's first to last file, added up to 13564 s for lofcal_baseband
+   (``channel_blocker`` 300 s, ``fault_ramp_lost`` 829 s), 5193 s for
+   lofcal_iq (``iq`` 1845 s and ``iq_offset`` 1375 s with KLU, against 3193
+   and 2589 s on the default solver in the last landing's second run),
+   412 s for lofcal_crossings, 29 s for a1_core, 21 s for comparator, 11 s
+   for trim_dac and 6 s for opamp_fd, 19238 s in all. The rows of
+   lofcal_baseband ended with ``cancel_offset_ss_full``, an own row that
+   started last, and the faults then took 314 s, because signoff runs a
+   fault's corners two at a time and the third corner of
+   ``fault_ramp_lost`` waited for the first two.
+
+   The three longest own rows (``cancel_offset_ss_full``,
+   ``output_step_blocker`` and ``output_step_gain18``) now come first among
+   the own rows and ``fault_ramp_lost`` first among the faults, and the
+   blocker's runs are 3.5 us long with the changes at 0.6 and 2.2 us. That
+   moved the blocker steps by at most 0.15 mV and the fault's by 0.3 mV.
+   The second clean-clone run took 1693 s (28 min 13 s), with every
+   configuration in SIGNOFF PASS but lofcal_crossings, OPEN on its recorded
+   row. Its run times added up to 12563 s for lofcal_baseband
+   (``channel_blocker`` 221 s, ``fault_ramp_lost`` 520 s), 5586 s for
+   lofcal_iq (``iq`` 1944 s, ``iq_offset`` 1498 s), 388 s for
+   lofcal_crossings, 20 s for a1_core, 17 s for comparator, 5 s for trim_dac
+   and 4 s for opamp_fd, 18583 s in all. The faults took 198 s after the
+   rows.
 
 Large-signal figures
 --------------------

@@ -362,12 +362,14 @@ planted fault in ``signoff/lofcal_baseband.toml``.
        operating points, sweeps and frames use KLU where it gives the
        default solver's figures (design notes, "KLU in the benches"). The
        blocker bench runs on static levels and a fixed code, two runs of
-       4.3 us a corner switched with ``alter``, with its step capped at
-       2 ns, and the pair's zero-input deck uses KLU.
+       3.5 us a corner switched with ``alter``, with its step capped at
+       2 ns, and the pair's transient frame uses KLU.
      - The CI time of each landing on a clean clone, under 30 minutes on 8
        cores. With the pair, two runs of the same benches took 27 min 52 s
-       and 31 min 26 s, so this landing's CI time is unmet on a slower
-       machine (design notes, "CI time with the pair").
+       and 31 min 26 s (design notes, "CI time with the pair"). With the
+       blocker bench and its fault, the first run took 30 min 37 s, and
+       after the reordering and shorter blocker runs 28 min 13 s (design
+       notes, "CI time with the soft switching").
    * - R26
      - Once the op-amp is drawn, a Miller fault patched into the schematic
        alone reaches no bench, because every bench simulates the extracted
@@ -394,10 +396,10 @@ planted fault in ``signoff/lofcal_baseband.toml``.
        plain difference reaches 10 mV at ff_hot). The series switch is
        slowed through its threshold at turn-on and turn-off, at a point that
        a replica of the switch finds at every corner.
-     - Own row ``output_step_blocker`` at the three corners (1.05, 2.11 and
-       1.39 mV at tt, ss_cold and ff_hot), and the planted fault
+     - Own row ``output_step_blocker`` at the three corners (1.01, 2.13 and
+       1.50 mV at tt, ss_cold and ff_hot), and the planted fault
        ``fault_ramp_lost`` (the ramp capacitor left out), which it fails at
-       every corner (87.6, 13.7 and 109.8 mV).
+       every corner (87.6, 13.5 and 110.1 mV).
    * - R28
      - Verilator is two-state, so a Q search register left out of the reset
        reads 0 in every ngspice run and no row fails.

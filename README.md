@@ -59,7 +59,7 @@ fixed-seed samples at tt.
 | Residual with -24 mV applied, ss_cold | within +-1000 uV | | -221 uV | | channel_offset | extracted leaves |
 | Output step at the gain changes | at most 10 mV | 1.49 mV | 0.81 to 2.68 mV | 1.13 to 3.76 mV | channel | extracted leaves |
 | Output step, 18 dB requested from enable | at most 10 mV | 0.75 mV | 0.54 to 1.02 mV | | channel_gain18 | extracted leaves |
-| Output step at 30 to 18 and 18 to 30 dB with a 15 MHz blocker of 100 mV peak differential | at most 10 mV (own row) | 1.05 mV | 1.05 to 2.11 mV | | channel_blocker | extracted leaves |
+| Output step at 30 to 18 and 18 to 30 dB with a 15 MHz blocker of 100 mV peak differential | at most 10 mV (own row) | 1.01 mV | 1.01 to 2.13 mV | | channel_blocker | extracted leaves |
 | Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.70 to 12.25 dB | ac | extracted leaves |
 | Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.82 to 12.10 dB | ac | extracted leaves |
 | DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.3 to 31.0 | | ac | extracted leaves |
@@ -118,7 +118,7 @@ The same run holds the planted faults, each a patch in `tests/faults/`:
 | `fault_centroid_break` | one unit of pair 12 wired to the other side in the layout | `gain_step_1` |
 | `fault_degeneration_half` | two segments of R_D3 in parallel, in the schematic and the layout | `gain_step_1`, and as `fault_degeneration_half_model` the own row `model_step_1` |
 | `fault_sar_keep_inverted` | the search's keep decision inverted | `logic_bench`, and in the pair's configuration as `fault_sar_keep_inverted_iq` the own row `logic_iq_bench` |
-| `fault_ramp_lost` | the switch drive's ramp capacitor left out | the own row `output_step_blocker` at every corner (87.6, 13.7 and 109.8 mV at tt, ss_cold and ff_hot) |
+| `fault_ramp_lost` | the switch drive's ramp capacitor left out | the own row `output_step_blocker` at every corner (87.6, 13.5 and 110.1 mV at tt, ss_cold and ff_hot) |
 
 At ff_hot the halved Miller capacitors move op-amp 1's crossover only to 61.3
 times f_rc, inside its window, because the drawn op-amp adds about 0.12 pF
