@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure import BadData, column, read_table, report
+from measure import BadData, column, read_table, report, sample
 
 GAINS = (30, 18, 6)
 HARMONICS = 9
@@ -44,12 +44,6 @@ def last_periods(times, period):
     if count < 1:
         raise BadData(f"the run's {times[-1] - times[0]:g} s hold no whole period of {period:g} s")
     return times[-1] - count * period, times[-1]
-
-
-def sample(times, values, time):
-    index = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
-    t0, t1 = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
 
 
 def phasor(times, values, frequency, start, stop):

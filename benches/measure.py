@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the channel benches, from the data files that the decks write with wrdata."""
 
+import bisect
 import math
 import os
 import sys
@@ -152,15 +153,11 @@ def iq_figures(folder, vdd):
     return figures
 
 
-def resample(times, values, grid):
-    """Linear interpolation of a run's samples onto a rising grid inside the run."""
-    out, k = [], 0
-    for time in grid:
-        while k < len(times) - 2 and times[k + 1] < time:
-            k += 1
-        t0, t1 = times[k], times[k + 1]
-        out.append(values[k] + (values[k + 1] - values[k]) * (time - t0) / (t1 - t0) if t1 > t0 else values[k])
-    return out
+def sample(times, values, time):
+    """The signal at time, on the straight line between the samples around it."""
+    index = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
 
 
 def blocker_period(times, values, count=10):
@@ -218,10 +215,10 @@ def blocker_figures(folder, vdd, expected_changes=2):
     start, stop = max(times[0], hold_times[0]), min(times[-1], hold_times[-1])
     step = period / 200
     grid = [start + k * step for k in range(int((stop - start) / step) + 1)]
-    difference = [a - b for a, b in zip(resample(times, column(change, "vout"), grid),
-                                        resample(hold_times, column(hold, "vout"), grid))]
+    changed, held = column(change, "vout"), column(hold, "vout")
+    twin = [sample(hold_times, held, time) for time in grid]
+    difference = [sample(times, changed, time) - value for time, value in zip(grid, twin)]
     averaged = moving_average(step, difference, period)
-    twin = resample(hold_times, column(hold, "vout"), grid)
 
     def inside(first, last):
         picked = [k for k, time in enumerate(grid) if first <= time <= last]
