@@ -759,6 +759,16 @@ CI time with the soft switching
    and 4 s for opamp_fd, 18583 s in all. The faults took 198 s after the
    rows.
 
+   A third run, after a change to the measurement scripts alone that gives
+   the same figures, cloned to /tmp rather than beside the shared folder,
+   took 1828 s (30 min 28 s), over the 30 minutes. The same configurations
+   passed, with the lock check not applicable there because no locked copy
+   sat beside the clone. Its run times added up to 13368 s for
+   lofcal_baseband, 5706 s for lofcal_iq, 395 s for lofcal_crossings, 18 s
+   for a1_core, 18 s for comparator, 8 s for trim_dac and 4 s for opamp_fd,
+   19517 s in all. The same benches therefore take 28 to 31 minutes on this
+   machine, and this landing holds the 30 minutes with no margin.
+
 Large-signal figures
 --------------------
 

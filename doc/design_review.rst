@@ -368,7 +368,8 @@ planted fault in ``signoff/lofcal_baseband.toml``.
        cores. With the pair, two runs of the same benches took 27 min 52 s
        and 31 min 26 s (design notes, "CI time with the pair"). With the
        blocker bench and its fault, the first run took 30 min 37 s, and
-       after the reordering and shorter blocker runs 28 min 13 s (design
+       after the reordering and shorter blocker runs 28 min 13 s and, on the
+       same benches, 30 min 28 s, so the bound is held without margin (design
        notes, "CI time with the soft switching").
    * - R26
      - Once the op-amp is drawn, a Miller fault patched into the schematic
