@@ -3,6 +3,7 @@ lofcal_ctrl in d_cosim with a comparator stand-in
 .param offset_lsb = 37.3
 .param expected_code = 37
 
+.options klu
 vdd vdd 0 {vdd}
 
 .include logic.sp

@@ -1,17 +1,31 @@
 bias start-up: supply ramp with en high, then en low and high
 .include levels.sp
 .include frame_static.sp
+.options klu
 
 * supply and en ramp together from 1 us; en low from 20 to 30 us
 vdd vdd 0 pwl(0 0 1u 0 2u {vdd})
 ven en 0 pwl(0 0 1u 0 2u {vdd} 20u {vdd} 20.002u 0 30u 0 30.002u {vdd})
 
+* One string of R_B at this corner. Each of the bias's four strings carries one unit's
+* current, read from the drop across them, which needs no device name inside the leaf.
+xr0 rt r1 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr1 r1 r2 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr2 r2 r3 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr3 r3 r4 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr4 r4 r5 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr5 r5 r6 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr6 r6 r7 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+xr7 r7 rb 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+vrt rt 0 0.1
+vrb rb 0 0
+
 .control
-save @m.xchan.xbias.xm4.msky130_fd_pr__nfet_01v8_lvt[id] en vdd
+save xchan.xbias.s2 vrb#branch en vdd
 * The internal step is capped at 20 ns rather than the 5 ns print step; the
 * start-up times move by 3 % or less at tt (0.111 to 0.114 us after enable).
 tran 5n 40u 0 20n
-let core = @m.xchan.xbias.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
+let core = (v(vdd) - v(xchan.xbias.s2)) * i(vrb) / 0.1
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat core
