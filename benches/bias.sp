@@ -14,7 +14,7 @@ xtail su vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 p
 xunit du g su su sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9
 vg g 0 0.5
 vdu du 0 0.5
-* R_B replica: one of the bias's four strings, each of which feeds four K units from one unit's current
+* R_B replica: one of the bias's four strings, each carrying one diode unit's current for four K units
 xr0 rt r1 0 sky130_fd_pr__res_high_po_1p41 l=3.6
 xr1 r1 r2 0 sky130_fd_pr__res_high_po_1p41 l=3.6
 xr2 r2 r3 0 sky130_fd_pr__res_high_po_1p41 l=3.6
