@@ -185,3 +185,18 @@ proc finish {cell out} {
     puts [format "%s: %.2f x %.2f um" $cell [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005}] [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]]
     gds write $out/$cell.gds
 }
+
+# A pin on metal3 that ends on the cell's edge (side left, right, bottom or
+# top, edge its coordinate), drawn from a via2 at x y on the net's metal2
+# track unless via is 0 (a metal3 bus already there), labelled at the edge
+proc edge_pin {net x y side edge {via 1}} {
+    if {$via} { via2 $x $y }
+    switch $side {
+        left   { rect m3 $edge [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]; set lx [expr {$edge + 0.2}]; set ly $y }
+        right  { rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]; set lx [expr {$edge - 0.2}]; set ly $y }
+        bottom { rect m3 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$y + 0.2}]; set lx $x; set ly [expr {$edge + 0.2}] }
+        top    { rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] $edge; set lx $x; set ly [expr {$edge - 0.2}] }
+        default { error "edge_pin: no side $side" }
+    }
+    port $net m3 $lx $ly
+}
