@@ -102,6 +102,9 @@ lappend reach(b|[expr {$yi - 1.0}]) $xpin
 join_tracks [dict create ib_cm $ybot vcm $ybot vss $ybot]
 rect m3 -20.4 [expr {$yt + 5.6}] -19.6 $ytop
 
+# inner nets read by the operating-point bench
+port a m3 -3.6 [expr {$yi + 1.0}]
+port t m3 7.0 [expr {$yi + 3.0}]
 edge_pin outp $xpin [expr {$yi + 6.2}] left -$xedge
 edge_pin outn $xpin [expr {$yi + 5.2}] left -$xedge
 edge_pin b $xpin [expr {$yi - 1.0}] left -$xedge
