@@ -9,6 +9,9 @@ iib1 ib1 0 {iref}
 iib2 ib2 0 {iref}
 
 * DUT: biquad, A1 output (100k and 5p per side) and the output load
+* op-amp leaves from their schematics where a configuration does not list them
+.include spice/opamp_main.sp
+.include spice/opamp_cmfb.sp
 .include spice/opamp_fd.sp
 .include spice/tow_thomas.sp
 xdut vdd 0 ib1 ib2 vcm sp sn outp outn tow_thomas

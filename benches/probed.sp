@@ -29,23 +29,10 @@ cwb b vss 10f
 
 .subckt tow_thomas vdd vss ib1 ib2 vcm sp sn outp outn
 
-* lossy integrator
+* op-amps and their passives
 xop1 vdd vss ib1 vcm sp sn p1p p1n opamp_fd
-xc1p o1p sn sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
-xc1n o1n sp sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
-xrqp o1p sn vss sky130_fd_pr__res_high_po_2p85 l=172.59
-xrqn o1n sp vss sky130_fd_pr__res_high_po_2p85 l=172.59
-
-* integrator, R2 straight
-xr2p o1p i2n vss sky130_fd_pr__res_high_po_2p85 l=172.59
-xr2n o1n i2p vss sky130_fd_pr__res_high_po_2p85 l=172.59
 xop2 vdd vss ib2 vcm i2p i2n p2p p2n opamp_fd
-xc2p outp i2n sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
-xc2n outn i2p sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
-
-* R_FB crossed
-xrfp outp sp vss sky130_fd_pr__res_high_po_2p85 l=172.59
-xrfn outn sn vss sky130_fd_pr__res_high_po_2p85 l=172.59
+xrc vss sp sn o1p o1n i2p i2n outp outn tow_thomas_rc
 
 * loop probes at each op-amp output
 vpr1p o1p p1p 0
