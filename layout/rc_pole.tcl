@@ -50,6 +50,7 @@ set xe [expr {$xa0 + ($ncol - 1) * $pitch + $m3x}]
 set ybus0 [expr {2 * $m3y + 0.6 + 0.5}]
 set ybus1 [expr {$ybus0 + 1.2}]
 
+# metal3 of another net keeps 1.34 um from a MIM (capm.11)
 set rpitch [expr {5.73 + 0.48}]
 set xv [expr {$xw - 1.8}]
 set xr5 [expr {$xv - 1.6 - 2.865}]

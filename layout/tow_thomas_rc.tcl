@@ -40,6 +40,8 @@ box values 0 0 0 0
 # that rounds below its minimum size is lost in the GDS.
 set m3x 12.315
 set top0 -11.92
+# bus channels of 4.1 um left and 3.0 um right of a column keep metal3 of
+# another net 1.34 um from each MIM (capm.11)
 set cpitch [expr {2 * $m3x + 7.6}]
 set rowpitch 24.6
 
@@ -79,8 +81,8 @@ proc bus_to_tracks {net layer x ys} {
 proc heights {net regions} {
     set ys {}
     foreach region $regions {
-        upvar #0 $region heights
-        if {[info exists heights($net)]} { lappend ys $heights($net) }
+        upvar #0 $region table
+        if {[info exists table($net)]} { lappend ys $table($net) }
     }
     return $ys
 }
