@@ -19,8 +19,8 @@ dict set p l $lseg
 dict set p guard 0
 sky130::sky130_fd_pr__res_high_po_2p85_draw $p
 
-# C1 and C2 unit: a quarter of a side
-set wcap 22.765
+# C1 and C2 unit, trimmed for the fringe that the extraction adds
+set wcap 22.325
 load tt_cunit -silent
 box values 0 0 0 0
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -38,8 +38,8 @@ box values 0 0 0 0
 # bottom plate on metal3 with its via3 strip at the right, the top plate
 # under metal4. Every coordinate must sit on the 5 nm grid, because a via
 # that rounds below its minimum size is lost in the GDS.
-set m3x 12.315
-set top0 -11.92
+set m3x 12.095
+set top0 -11.70
 # bus channels of 4.1 um left and 3.0 um right of a column keep metal3 of
 # another net 1.34 um from each MIM (capm.11)
 set cpitch [expr {2 * $m3x + 7.6}]
