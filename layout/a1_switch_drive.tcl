@@ -4,6 +4,19 @@
 # Pins: sel12 and sel3 on the top edge, ser12, shu12, ser3 and shu3 on the
 # bottom edge toward the core's switch gates, vcm, vdd and vss on the right
 # edge, every one on metal3.
+#
+# Plan, with the core below and the centre line at |. The 12 pair's drivers
+# (left) are the mirror image of the 3 pair's; only the resistor bars, too
+# long for one side, share one array across the leaf.
+#
+#   a a a a a a a a a a a a a a a a a a a            12 pair's bars
+#             b b b b b b b b b b b b b b b b b b b  3 pair's bars
+#   P P P P P P P P P P P    h | h    P P P P P P P P P P P
+#     N N N N N N N N N Q    H | H    Q N N N N N N N N N
+#                          o o | o o
+#
+# P pMOS row, N nMOS row, Q the replica, H ramp capacitor, h shunt
+# capacitor, o the ser and shu buses down to the core.
 
 source [file join [file dirname [info script]] paint.tcl]
 
@@ -83,7 +96,6 @@ set ytapl 14.6          ;# li-only tap under the nMOS row, for latch-up
 set ynb   15.4          ;# bottom of every nMOS diffusion
 set ypt   44.8          ;# top of every pMOS diffusion
 set ytapn 57.6
-set yrb   15.0          ;# bottom of the resistor segments
 
 proc channel {y0 nets} {
     set d {}
@@ -91,7 +103,7 @@ proc channel {y0 nets} {
     foreach net $nets { dict set d $net [format %.2f [expr {$y0 + 0.6 * $k}]]; incr k }
     return $d
 }
-set chanC [channel 2.0 {ser shu vcm ron0 roff8 shd_o hard dn sel_b det_b det ser_low ser_low_b
+set chanC [channel 2.0 {ser vcm roff8 shd_o hard dn sel_b det_b det ser_low ser_low_b
                         shu_low shu_low_b shd shd_b up up_b load_b pre_b}]
 set chanBn [channel 21.8 {sel sel_b det_b det sense ser ser_low ser_low_b shu shu_low shu_low_b
                           up shd shd_b dn hard}]
@@ -101,7 +113,7 @@ set chanA [channel 45.6 {ser ron0 sense ser_low ser_low_b shu_low shu_low_b det_
                          hard dn shd up up_b load_b pre_b shd_b shd_o}]
 
 # ---------------------------------------------------------------------------
-# Rows, from the core's side of each pair outward. An entry is the cell, the
+# Rows, from the centre line outward. An entry is the cell, the
 # nets of its left and right strips and its gate; j_ nets are joined between
 # neighbours on metal1, vdd and vss run straight to their taps.
 
@@ -177,10 +189,7 @@ proc width {row} {
 }
 set wblock [expr {max([width $nrow], [width $prow])}]
 
-# resistor positions beyond the block: 0 R_shu, 1 to 8 R_off (xroff7 to
-# xroff0), 9 to 11 R_on (xron2 to xron0)
-proc rx {i} { return [expr {$::wblock + 3.7 + 1.2 * $i}] }
-set xedge [expr {[rx 11] + 2.5}]
+set xedge [expr {$wblock + 2.0}]
 
 # ---------------------------------------------------------------------------
 # One pair, drawn at local x (0 at the block's edge toward the centre line)
@@ -236,7 +245,7 @@ proc row {devices nmos} {
         # the mirrored pair has its strips the other way round
         if {$::mirror < 0} { lassign [list $right $left] left right }
         if {$cell eq "sd_rep"} {
-            replica $g $left $right
+            replica $g
             continue
         }
         lassign $::geo($cell) w l sign shift pad
@@ -258,7 +267,7 @@ proc row {devices nmos} {
 
 # The replica's sources and drains reach their tracks over the device, as
 # its bottom gate contacts leave no way down.
-proc replica {x left right} {
+proc replica {x} {
     set yc [expr {$::ynb + 2.5}]
     box values 0 0 0 0
     if {$::mirror < 0} {
@@ -331,76 +340,66 @@ proc capacitors {} {
 }
 
 # ---------------------------------------------------------------------------
-# Resistors. Each chain alternates ends, so neighbours meet at the top or
-# the bottom on metal1; an end left at the top returns on a metal1 line
-# beside the array.
+# Resistors: one array of 0.35 um bars across the leaf above the blocks, the
+# 3 pair's twelve below the 12 pair's. Bars from the bottom: 0 R_shu, 1 to 8
+# R_off (xroff7 to xroff0), 9 to 11 R_on (xron2 to xron0). Every bar starts
+# at its pair's side, and each chain alternates ends, so neighbours meet on
+# metal1; the ends run on metal2 along their bars to the buses. The ends
+# driven by a switch or a gate (ron0, shd_o) take the far side, so the long
+# tracks stay off the slow nodes ser and shu.
+
+set yres [expr {$ytapn + 3.0}]
+set xnear [expr {$x0 + $wblock - 0.5}]
 
 proc resistors {} {
-    array set length {0 200 9 200 10 200 11 200}
+    set base [expr {$::yres + ($::mirror < 0 ? 14.4 : 0.0)}]
     for {set i 0} {$i <= 11} {incr i} {
-        set l [expr {[info exists length($i)] ? 200 : 150}]
-        set yc [expr {$::yrb + $l / 2.0 + 2.08}]
+        set l [expr {$i == 0 || $i >= 9 ? 200 : 150}]
+        set y [expr {$base + 1.2 * $i}]
+        set half [expr {$l / 2.0 + 2.08}]
+        set xn [expr {$::mirror * $::xnear}]
         box values 0 0 0 0
-        getcell sd_r$l child 0 0 parent [um [gx [rx $i]]] [um $yc]
-        set ::rtop($i) [expr {$::yrb + $l + 4.13}]
+        getcell sd_r$l 90 child 0 0 parent [um [expr {$xn - $::mirror * $half}]] [um $y]
+        set ::ybar($i) $y
+        set ::pad($i|near) [expr {$xn - $::mirror * 1.08}]
+        set ::pad($i|far) [expr {$xn - $::mirror * (2.0 * $half - 1.08)}]
     }
-    set yb0 [expr {$::yrb + 0.03}]
-    set yb1 [expr {$::yrb + 2.135}]
-    foreach {a b where} {1 2 top 2 3 bottom 3 4 top 4 5 bottom 5 6 top 6 7 bottom 7 8 top
-                         8 9 bottom 9 10 top 10 11 bottom} {
-        set xa [gx [rx $a]]
-        set xb [gx [rx $b]]
-        if {$where eq "top"} {
-            set y1 $::rtop($a)
-            set y0 [expr {$y1 - 2.105}]
-        } else {
-            set y0 $yb0
-            set y1 $yb1
-        }
-        rect m1 [expr {min($xa, $xb) - 0.125}] $y0 [expr {max($xa, $xb) + 0.125}] $y1
+    foreach {a b end} {1 2 far 2 3 near 3 4 far 4 5 near 5 6 far 6 7 near 7 8 far
+                       8 9 near 9 10 far 10 11 near} {
+        set x $::pad($a|$end)
+        rect m1 [expr {$x - 1.05}] [expr {$::ybar($a) - 0.125}] [expr {$x + 1.05}] [expr {$::ybar($b) + 0.125}]
     }
-    # bottom ends to their tracks
-    foreach {i net} {0 shd_o 1 roff8 8 ser} {
-        drop $net [gx [rx $i]] $yb0 [dict get $::chanC $net]
+    foreach {i end net} {0 near shu 1 near roff8 8 near ser 11 far ron0} {
+        via1 [name $net] $::pad($i|$end) $::ybar($i)
     }
-    # top ends back down beside the array
-    foreach {i dx net} {0 -1.0 shu 11 1.0 ron0} {
-        set xr [gx [rx $i]]
-        set xw [gx [expr {[rx $i] + $dx}]]
-        set y1 $::rtop($i)
-        rect m1 [expr {min($xr, $xw) - 0.125}] [expr {$y1 - 2.105}] [expr {max($xr, $xw) + 0.125}] $y1
-        drop $net $xw $y1 [dict get $::chanC $net]
-    }
+    # shd_o's track passes shu's, so it runs half a pitch higher
+    set x $::pad(0|far)
+    set y [expr {$::ybar(0) + 0.6}]
+    rect m1 [expr {$x - 0.125}] $::ybar(0) [expr {$x + 0.125}] $y
+    via1 [name shd_o] $x $y
 }
 
 # ---------------------------------------------------------------------------
-# Buses: the output buses beside the capacitors, every other one over the
-# block near the middle of its net's vias, at least 1.2 um apart
+# Buses on metal3 (local x): the outputs' beside the capacitors, every other
+# one over the block near its net's devices; vcm joins the replica's track to
+# channel C
+
+set busx {
+    ser -1.1  shu -2.3  ron0 1.2  vcm 2.4  sense 15.2  dn 33.5  hard 34.7
+    shu_low 39.7  up_b 43.4  load_b 44.6  det_b 45.8  ser_low 47.0  ser_low_b 48.2
+    sel 49.4  shu_low_b 50.6  roff8 51.8  det 53.0  pre_b 54.2  sel_b 55.4
+    shd 57.2  up 59.5  shd_b 69.2  shd_o 75.1
+}
 
 proc buses {} {
-    set todo {}
-    foreach key [array names ::track] {
-        lassign [split $key |] name y
-        if {$name in {vss vdd} || [string match vcm* $name]} continue
-        if {![string match *_$::tag $name] && ![string match *$::tag $name]} continue
-        foreach x $::track($key) { lappend xs($name) $x }
+    foreach {net x} $::busx {
+        if {$net eq "vcm"} {
+            lappend ::bus(vcm.$::tag) [gx $x]
+            via2 [gx $x] [dict get $::chanC vcm]
+        } else {
+            lappend ::bus([name $net]) [gx $x]
+        }
     }
-    foreach name [array names xs] {
-        if {$name in [list ser$::tag shu$::tag roff8_$::tag]} continue
-        set sum 0.0
-        foreach x $xs($name) { set sum [expr {$sum + $x}] }
-        lappend todo [list [expr {$::mirror * $sum / [llength $xs($name)] - $::x0}] $name]
-    }
-    lappend todo [list 0.5 vcm.$::tag]
-    set last 0.0
-    foreach item [lsort -real -index 0 $todo] {
-        lassign $item x name
-        set x [expr {max($x, $last + 1.2)}]
-        lappend ::bus($name) [gx $x]
-        set last $x
-    }
-    lappend ::bus(ser$::tag) [gx $::xser]
-    lappend ::bus(shu$::tag) [gx $::xshu]
 }
 
 # ---------------------------------------------------------------------------
@@ -412,9 +411,6 @@ foreach tag {12 3} mirror {-1 1} {
     capacitors
     resistors
     buses
-    # vcm from the replica's track down to channel C
-    set xv [lindex $bus(vcm.$tag) 0]
-    via2 $xv [dict get $chanC vcm]
 }
 
 # ---------------------------------------------------------------------------
@@ -446,7 +442,7 @@ join_tracks [dict create ser12 0 shu12 0 ser3 0 shu3 0 vcm [expr {[dict get $cha
 # ---------------------------------------------------------------------------
 # Ports
 
-set ytop [expr {$yrb + 204.5}]
+set ytop [expr {$yres + 14.4 + 11 * 1.2 + 1.0}]
 foreach tag {12 3} s {-1 1} {
     set x [lindex $bus(sel$tag) 0]
     rect m3 [expr {$x - 0.4}] [dict get $chanBp sel] [expr {$x + 0.4}] $ytop
