@@ -88,28 +88,34 @@ box values 0 0 0 0
 # Heights. From the bottom: the vss tap, channel C (nMOS sources and
 # drains), the nMOS row, channel B (gates), the pMOS row, channel A (pMOS
 # sources and drains) and the vdd tap. Each net has one metal2 track in each
-# channel it uses, in the order listed. Channel B is split, nMOS gates below
-# and pMOS gates above, so that no two gate stubs of the rows can meet.
+# channel it uses, in the order listed (- a free track). Channel B is split,
+# nMOS gates below and pMOS gates above, so that no two gate stubs of the
+# rows can meet. The level detectors' outputs (ser_low, shu_low) take the
+# tracks next to the rows, with a free track beside them where there is
+# room: their weak pMOS loads make them the nodes most sensitive to wiring.
 
 set ytapp 1.0
 set ytapl 14.6          ;# li-only tap under the nMOS row, for latch-up
 set ynb   15.4          ;# bottom of every nMOS diffusion
-set ypt   44.8          ;# top of every pMOS diffusion
-set ytapn 57.6
+set ypt   47.0          ;# top of every pMOS diffusion
+set ytapn 59.8
 
 proc channel {y0 nets} {
     set d {}
     set k 0
-    foreach net $nets { dict set d $net [format %.2f [expr {$y0 + 0.6 * $k}]]; incr k }
+    foreach net $nets {
+        if {$net ne "-"} { dict set d $net [format %.2f [expr {$y0 + 0.6 * $k}]] }
+        incr k
+    }
     return $d
 }
-set chanC [channel 2.0 {ser vcm roff8 shd_o hard dn sel_b det_b det ser_low ser_low_b
-                        shu_low shu_low_b shd shd_b up up_b load_b pre_b}]
-set chanBn [channel 21.8 {sel sel_b det_b det sense ser ser_low ser_low_b shu shu_low shu_low_b
-                          up shd shd_b dn hard}]
-set chanBp [channel 31.6 {sel sel_b det_b det sense ser ser_low ser_low_b shu shu_low shu_low_b
-                          up up_b shd shd_b pre_b load_b}]
-set chanA [channel 45.6 {ser ron0 sense ser_low ser_low_b shu_low shu_low_b det_b det sel_b
+set chanC [channel 2.0 {ser vcm roff8 shd_o hard dn sel_b det_b det ser_low_b shu_low_b
+                        shd shd_b up up_b load_b pre_b - ser_low shu_low}]
+set chanBn [channel 21.8 {ser_low shu_low - sel sel_b det_b det sense ser ser_low_b shu
+                          shu_low_b up shd shd_b dn hard}]
+set chanBp [channel 32.6 {sel sel_b det_b det sense ser ser_low_b shu shu_low_b up up_b
+                          shd shd_b pre_b load_b - ser_low shu_low}]
+set chanA [channel 47.8 {shu_low ser_low ser ron0 sense ser_low_b shu_low_b det_b det sel_b
                          hard dn shd up up_b load_b pre_b shd_b shd_o}]
 
 # ---------------------------------------------------------------------------
@@ -125,11 +131,16 @@ set nrow {
     sd_n042  roff8  vcm        dn
     sd_n042  ser_low vss       ser
     sd_n042  vss    ser_low_b  ser_low
+    sd_n084  pre_b  j_pre      up
+    sd_n084  j_pre  vss        ser_low
     sd_n2    shu_low vss       shu
     sd_n042  vss    shu_low_b  shu_low
     sd_n042  det_b  vss        sense
     sd_n042  vss    det        det_b
     sd_n042  sel_b  vss        sel
+    sd_n042  up_b   vss        up
+    sd_n042  shd_b  vss        shd
+    sd_n042  shd_o  vcm        shd_b
     sd_n042  hard   vss        sel
     sd_n042  vss    hard       det_b
     sd_n042  dn     vss        sel
@@ -140,24 +151,10 @@ set nrow {
     sd_n042  vss    up         shu_low_b
     sd_n042  load_b vss        sel_b
     sd_n042  vss    load_b     det
-    sd_n042  up_b   vss        up
-    sd_n084  pre_b  j_pre      up
-    sd_n084  j_pre  vss        ser_low
-    sd_n042  shd_b  vss        shd
-    sd_n042  shd_o  vcm        shd_b
 }
 set prow {
     sd_ppre  ser    vdd        pre_b
     sd_p042  ron0   vdd        up_b
-    sd_pld   sense  j_ld       load_b
-    sd_pld   j_ld   vdd        load_b
-    sd_plev  ser_low vdd       ser
-    sd_p1    vdd    ser_low_b  ser_low
-    sd_plev  shu_low vdd       shu
-    sd_p1    vdd    shu_low_b  shu_low
-    sd_p1    det_b  vdd        sense
-    sd_p1    vdd    det        det_b
-    sd_p1    sel_b  vdd        sel
     sd_p2    vdd    j_hard     sel
     sd_p2    j_hard hard       det_b
     sd_p2    vdd    j_dn       sel
@@ -168,11 +165,20 @@ set prow {
     sd_p2    j_up   up         shu_low_b
     sd_p2    vdd    j_load     sel_b
     sd_p2    j_load load_b     det
-    sd_p1    up_b   vdd        up
+    sd_plev  ser_low vdd       ser
+    sd_p1    vdd    ser_low_b  ser_low
     sd_p1    pre_b  vdd        up
     sd_p1    vdd    pre_b      ser_low
+    sd_plev  shu_low vdd       shu
+    sd_p1    vdd    shu_low_b  shu_low
+    sd_p1    det_b  vdd        sense
+    sd_p1    vdd    det        det_b
+    sd_p1    sel_b  vdd        sel
+    sd_p1    up_b   vdd        up
     sd_p1    shd_b  vdd        shd
     sd_p1    shd_o  vdd        shd_b
+    sd_pld   sense  j_ld       load_b
+    sd_pld   j_ld   vdd        load_b
 }
 
 # slot widths: diffusion plus 0.9 um, and 0.6 um more beside an lvt device
@@ -291,7 +297,7 @@ proc replica {x} {
 # shunt's above it, bottom plates on vss through the tap, top plates on
 # metal4 over to the ser and shu buses
 
-set xser -1.1
+set xser 0.1
 set xshu -2.3
 set xcap -16.0
 set ycramp 12.7
@@ -385,10 +391,10 @@ proc resistors {} {
 # channel C
 
 set busx {
-    ser -1.1  shu -2.3  ron0 1.2  vcm 2.4  sense 15.2  dn 33.5  hard 34.7
-    shu_low 39.7  up_b 43.4  load_b 44.6  det_b 45.8  ser_low 47.0  ser_low_b 48.2
-    sel 49.4  shu_low_b 50.6  roff8 51.8  det 53.0  pre_b 54.2  sel_b 55.4
-    shd 57.2  up 59.5  shd_b 69.2  shd_o 75.1
+    ser 0.1  shu -2.3  ron0 1.3  vcm 2.5  sense 17.3  pre_b 19.2  ser_low 22.9
+    hard 25.3  up_b 26.5  dn 27.7  ser_low_b 28.9  sel 30.1  shu_low 32.5
+    det_b 34.9  shu_low_b 36.1  det 37.3  sel_b 38.5  up 39.7  shd 40.9
+    shd_b 42.1  shd_o 43.3  load_b 51.0  roff8 52.2
 }
 
 proc buses {} {
