@@ -2,7 +2,7 @@
 # KLayout plots it for the documentation.
 
 LAYOUT_DIR    := build/layout
-LAYOUT_CELLS  := a1_core opamp_main opamp_cmfb trim_dac comparator
+LAYOUT_CELLS  := a1_core opamp_main opamp_cmfb trim_dac comparator lofcal_bias
 LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 LAYOUT_PNG    := $(LAYOUT_CELLS:%=doc/%_layout.png)
 LAYOUT_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
