@@ -12,10 +12,11 @@ import klayout.db as db
 import klayout.lay as lay
 
 # Layers shown (GDS layer/datatype): n-well, diffusion and taps, poly and the
-# poly resistor marker, li, metals 1 to 3 with their vias and port labels.
+# poly resistor marker, li, metals 1 to 4 with their vias and port labels, and the
+# MIM capacitors' top plates.
 # Contacts, implants and markers are left out, so the plot reads as a floorplan.
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (68, 44),
-         (69, 20), (69, 44), (70, 20), (68, 5), (69, 5), (70, 5)}
+         (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44), (68, 5), (69, 5), (70, 5), (71, 5)}
 
 
 def main(source, target, width=1000):
