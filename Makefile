@@ -1,7 +1,7 @@
 # lofcal_baseband: build, simulate and sign off
 
 CONFIG  := signoff/lofcal_baseband.toml
-CONFIGS := $(CONFIG) signoff/lofcal_iq.toml signoff/a1_core.toml signoff/opamp_fd.toml signoff/trim_dac.toml signoff/comparator.toml signoff/lofcal_crossings.toml
+CONFIGS := $(CONFIG) signoff/lofcal_iq.toml signoff/a1_core.toml signoff/opamp_fd.toml signoff/trim_dac.toml signoff/comparator.toml signoff/lofcal_bias.toml signoff/a1_load.toml signoff/a1_switch_drive.toml signoff/rc_pole.toml signoff/tow_thomas_rc.toml signoff/lofcal_crossings.toml
 CORNERS := tt ss_cold ff_hot
 CORNER  ?= tt
 VENV    := build/venv
