@@ -1,4 +1,5 @@
 biquad alone, differential current drive from A1
+.options klu
 
 * reference current follows the lofcal_bias spread over the corners
 .param iref = {vdd < 1.7 ? 7.8u : (vdd > 1.9 ? 13u : 10u)}

@@ -119,10 +119,10 @@ Electrical characteristics
 
 Every figure below comes from ``signoff run signoff/lofcal_baseband.toml`` on
 this release, bench by bench, unless a row names another run. Source says what
-was simulated: "extracted leaves" means the extracted layouts of the A1 core,
-both op-amps, the comparator and the trim DAC, with lofcal_bias, a1_load,
-a1_switch_drive, the RC pole and the biquad's resistors and capacitors as
-schematics, "schematic" a block's schematic alone, and "model" the
+was simulated: "extracted leaves" means the extracted layouts of all ten
+leaves (lofcal_bias, rc_pole, the A1 core, a1_switch_drive, a1_sink,
+a1_cmfb, the trim DAC, both op-amp leaves, tow_thomas_rc and the
+comparator), "schematic" a block's schematic alone, and "model" the
 real-number model. Min and Max are over the three corners, and the
 mismatch column gives the range of the 20 samples.
 
@@ -139,39 +139,39 @@ mismatch column gives the range of the 20 samples.
      - Bench
      - Source
    * - Residual offset after trim, input-referred, 30 dB, zero input
-     - -317 uV
+     - -318 uV
      - -271 uV
-     - -220 uV
-     - -344 to 129 uV
+     - -219 uV
+     - -296 to 259 uV
      - +-1000 uV
      - channel
      - extracted leaves
    * - Residual with +-10 mV applied at the input
-     - -160 uV
+     - -140 uV
      -
-     - 160 uV
+     - 140 uV
      -
      - +-1000 uV
      - channel_offset
      - extracted leaves
    * - Output step at a gain change, zero input, after trim
-     - 0.81 mV
+     - 0.80 mV
      - 1.49 mV
-     - 2.68 mV
-     - 1.13 to 3.76 mV
+     - 3.25 mV
+     - 1.02 to 4.37 mV
      - 10 mV max
      - channel
      - extracted leaves
    * - Output step at a gain change with a 15 MHz blocker of 100 mV peak differential
-     - 1.01 mV
-     - 1.01 mV
-     - 2.13 mV
+     - 1.11 mV
+     - 1.11 mV
+     - 2.06 mV
      -
      - 10 mV max (own row)
      - channel_blocker
      - extracted leaves
    * - DC gain at the 30 dB setting
-     - 30.3
+     - 30.4
      - 31.0
      - 31.0
      -
@@ -179,41 +179,41 @@ mismatch column gives the range of the 20 samples.
      - ac
      - extracted leaves
    * - Gain step, 30 to 18 dB
-     - 11.89 dB
+     - 11.90 dB
      - 12.00 dB
-     - 12.02 dB
-     - 11.70 to 12.25 dB
+     - 12.01 dB
+     - 11.94 to 12.11 dB
      - 11.5 to 12.5 dB
      - ac
      - extracted leaves
    * - Gain step, 18 to 6 dB
-     - 11.93 dB
+     - 11.94 dB
      - 12.00 dB
      - 12.01 dB
-     - 11.82 to 12.10 dB
+     - 11.96 to 12.07 dB
      - 11.5 to 12.5 dB
      - ac
      - extracted leaves
    * - -3 dB frequency at 30 dB
-     - 1.61 MHz
-     - 1.98 MHz
-     - 2.50 MHz
+     - 1.59 MHz
+     - 1.95 MHz
+     - 2.46 MHz
      -
      -
      - ac
      - extracted leaves
    * - Attenuation at 5 MHz against DC, 30 dB
-     - 18.9 dB
-     - 24.9 dB
-     - 30.2 dB
+     - 19.3 dB
+     - 25.3 dB
+     - 30.6 dB
      -
      - 15 dB min
      - ac
      - extracted leaves
    * - Input-referred noise, 10 kHz to 1.92 MHz, 30 dB
-     - 20.0 uVrms
-     - 20.4 uVrms
-     - 20.4 uVrms
+     - 20.1 uVrms
+     - 20.5 uVrms
+     - 20.6 uVrms
      -
      - 30 uVrms max
      - noise
@@ -227,31 +227,31 @@ mismatch column gives the range of the 20 samples.
      - channel
      - extracted leaves
    * - Power after calibration
-     - 2.03 mW
-     - 3.21 mW
-     - 4.73 mW
+     - 2.10 mW
+     - 3.32 mW
+     - 4.89 mW
      -
      - 7 mW max (tt)
      - channel
      - extracted leaves
    * - Bias start-up after enable
-     - 0.13 us
-     - 0.16 us
-     - 0.18 us
+     - 0.14 us
+     - 0.20 us
+     - 0.36 us
      -
      - 5 us max
      - startup
      - extracted leaves
    * - Bias start-up after the supply ramp
-     - 0.88 us
-     - 0.96 us
-     - 1.00 us
+     - 0.82 us
+     - 0.98 us
+     - 1.17 us
      -
      - 5 us max
      - startup
      - extracted leaves
    * - Phase margin, op-amp 1 and 2 loops in place
-     - 82.7 deg
+     - 81.5 deg
      -
      -
      -
@@ -259,7 +259,7 @@ mismatch column gives the range of the 20 samples.
      - stability
      - extracted leaves
    * - Phase margin, common-mode loops
-     - 61.6 deg
+     - 61.5 deg
      -
      -
      -
@@ -270,7 +270,7 @@ mismatch column gives the range of the 20 samples.
      -
      -
      -
-     - -310 to 434 uV
+     - -442 to 420 uV
      - +-1000 uV
      - drift
      - extracted leaves
@@ -340,33 +340,33 @@ a pair are never on together (own rows ``switch_dead_time_rise`` and
      - Bench
      - Source
    * - Shunt 90 % on after the select falls (30 to 18 or 18 to 6 dB)
-     - 0.96 us
-     - 0.80 us
      - 1.08 us
+     - 0.90 us
+     - 1.24 us
      - switch_drive
-     - schematic
+     - extracted drive
    * - Series switch 90 % on after the select rises
-     - 1.39 us
-     - 1.63 us
-     - 1.18 us
+     - 1.53 us
+     - 1.81 us
+     - 1.31 us
      - switch_drive
-     - schematic
+     - extracted drive
    * - Output step, 30 to 18 dB, 15 MHz blocker of 100 mV peak differential
-     - 0.67 mV
      - 0.40 mV
-     - 0.74 mV
+     - 0.79 mV
+     - 0.62 mV
      - channel_blocker
      - extracted leaves
    * - Output step, 18 to 30 dB, same blocker
-     - 1.01 mV
-     - 2.13 mV
-     - 1.50 mV
+     - 1.11 mV
+     - 2.06 mV
+     - 1.82 mV
      - channel_blocker
      - extracted leaves
    * - The blocker's own feed-through at 30 dB, peak
-     - 6.52 mV
-     - 3.47 mV
-     - 12.9 mV
+     - 6.21 mV
+     - 3.31 mV
+     - 12.3 mV
      - channel_blocker
      - extracted leaves
 
@@ -375,7 +375,7 @@ at 64. Each run with the gain changes has a twin with the gain held at 30 dB
 and the same blocker, and the step is their difference averaged over one
 period of the blocker, as a decimation filter after the ADC would see it. The
 average is needed because the blocker's feed-through differs between the two
-gains (its plain difference peaks at 4.7 to 10.0 mV over the corners). Own row
+gains (its plain difference peaks at 4.5 to 9.3 mV over the corners). Own row
 ``output_step_blocker`` holds the step to the 10 mV of the zero-input limit
 at the three corners. With the first drive, whose switches turned in 0.2 ns,
 the same bench read 18.8 and 20.7 mV at tt.
@@ -446,10 +446,10 @@ Power-up and enable
 
 Hold en low while vdd ramps, so the logic is in reset and the channel powered
 down. Raise en once vdd is within its range and the clock runs. The bias starts
-within 0.18 us of en at every corner (``startup`` bench), and own row
+within 0.36 us of en at every corner (``startup`` bench), and own row
 ``startup_enable_search`` holds this to 2.5 us, because the first strobe can
 come 4.0 us after en. With en tied to the supply, the bias starts on its own
-and settles within 1.00 us of the start of a 1 us ramp. Toggling en low and
+and settles within 1.17 us of the start of a 1 us ramp. Toggling en low and
 high again runs a new calibration, which ends on the same code when nothing
 has changed.
 
@@ -534,48 +534,48 @@ extracted.
      - ss_cold
      - ff_hot
    * - Gain at 30 dB, model / transistors
-     - 29.831 / 29.832 dB
-     - 29.628 / 29.630 dB
-     - 29.773 / 29.768 dB
+     - 29.831 / 29.833 dB
+     - 29.664 / 29.666 dB
+     - 29.762 / 29.758 dB
    * - Difference (limit 0.5 dB)
      - 0.001 dB
      - 0.002 dB
      - 0.004 dB
    * - Step 30 to 18 dB, model / transistors
      - 12.00 / 12.00 dB
-     - 11.89 / 11.89 dB
-     - 12.02 / 12.02 dB
+     - 11.90 / 11.90 dB
+     - 12.01 / 12.01 dB
    * - Step 18 to 6 dB, model / transistors
      - 12.00 / 12.00 dB
-     - 11.93 / 11.93 dB
+     - 11.94 / 11.94 dB
      - 12.01 / 12.01 dB
    * - -3 dB frequency, model / transistors
-     - 1.969 / 1.977 MHz
-     - 1.605 / 1.611 MHz
-     - 2.490 / 2.502 MHz
+     - 1.944 / 1.951 MHz
+     - 1.585 / 1.591 MHz
+     - 2.455 / 2.466 MHz
    * - Attenuation at 5 MHz, model / transistors
-     - 25.30 / 24.93 dB
-     - 30.57 / 30.20 dB
-     - 19.32 / 18.90 dB
+     - 25.71 / 25.31 dB
+     - 30.99 / 30.61 dB
+     - 19.72 / 19.29 dB
    * - Parameters: F_POLE, F0, Q
-     - 2.05 MHz, 1.83 MHz, 1.07
-     - 1.70 MHz, 1.48 MHz, 1.07
-     - 2.54 MHz, 2.31 MHz, 1.08
+     - 1.96 MHz, 1.82 MHz, 1.08
+     - 1.62 MHz, 1.48 MHz, 1.07
+     - 2.43 MHz, 2.30 MHz, 1.08
    * - Parameters: Gm at 30 dB, RT, I_UNIT
      - 1.568 mS, 19.78 kOhm, 424 nA
-     - 1.390 mS, 21.80 kOhm, 305 nA
-     - 1.763 mS, 17.48 kOhm, 559 nA
+     - 1.395 mS, 21.80 kOhm, 305 nA
+     - 1.761 mS, 17.48 kOhm, 559 nA
    * - Calibration sweep: 45 offsets, failures, worst residual
      - 0 failures, 270 uV
-     - 0 failures, 220 uV
-     - 0 failures, 317 uV
+     - 0 failures, 219 uV
+     - 0 failures, 318 uV
 
 The sweep runs lofcal_ctrl on the model with the channel's own offset at 45
 values from 1.25 times the DAC's range below zero to 1.25 times above it. Every
 calibration inside the range must end within half a code step (one unit,
 input-referred), every one past it on the end code of its side, and all within
 20 us. The worst residual equals half a code step because the swept offset of
-zero leaves exactly one unit. The model places the -3 dB point 0.4 to 0.5 %
+zero leaves exactly one unit. The model places the -3 dB point 0.4 %
 low and the attenuation at 5 MHz 0.4 dB high. It takes the front end as one
 pole and the biquad as an ideal second-order section, each fitted at DC and at
 one frequency, so the difference lies in the response away from those
@@ -638,51 +638,51 @@ d_i[6:0] and d_q[6:0] to each channel's DAC, and reads cmp_q_i and cmp_q_q.
      - Limit (own row)
      - Bench
    * - Gain of Q against I at DC, 30 dB (mismatch run)
-     - -0.021 dB
+     - -0.034 dB
      - 0.000 dB
-     - 0.027 dB
+     - 0.034 dB
      - +-0.2 dB
      - iq_ac
    * - Gain of Q against I at DC, 18 dB (mismatch run)
      - -0.048 dB
      - 0.000 dB
-     - 0.050 dB
+     - 0.088 dB
      - +-0.2 dB
      - iq_ac
    * - Gain of Q against I at DC, 6 dB (mismatch run)
-     - -0.064 dB
+     - -0.076 dB
      - 0.000 dB
-     - 0.030 dB
+     - 0.094 dB
      - +-0.2 dB
      - iq_ac
    * - Phase of Q against I at 1.92 MHz, 30 dB (mismatch run)
-     - -0.22 deg
+     - -0.28 deg
      - 0.00 deg
-     - 0.19 deg
+     - 0.32 deg
      - +-1 deg
      - iq_ac
    * - -3 dB bandwidth of Q against I, 30 dB (mismatch run, stretch)
-     - -0.25 %
+     - -0.24 %
      - 0.00 %
-     - 0.23 %
+     - 0.24 %
      - +-0.5 %
      - iq_ac
    * - Residual of each channel, +10 mV at I and -10 mV at Q
-     - -160 uV
+     - -140 uV
      - -17 / 17 uV
-     - 160 uV
+     - 140 uV
      - +-1000 uV
      - iq_offset
    * - Residual of each channel, zero input
-     - -317 uV
+     - -318 uV
      - -271 uV
-     - -220 uV
+     - -219 uV
      - +-1000 uV
      - iq
    * - Output step of each channel at a gain change, zero input
-     - 0.81 mV
+     - 0.80 mV
      - 1.49 mV
-     - 2.67 mV
+     - 3.25 mV
      - 10 mV max
      - iq
    * - Calibration time of both channels from enable
@@ -693,7 +693,7 @@ d_i[6:0] and d_q[6:0] to each channel's DAC, and reads cmp_q_i and cmp_q_q.
      - iq
    * - Power of the pair after calibration
      -
-     - 6.37 mW
+     - 6.47 mW
      -
      - 14 mW max (tt)
      - iq
@@ -703,8 +703,8 @@ release, on the same extracted leaves as the single channel's, in both
 channels. The imbalance rows range over the 20 fixed-seed samples at tt, whose
 typical value is zero because the two channels are identical without
 mismatch. In the same run each channel's -3 dB frequency spread with sigma =
-0.08 % (I) and 0.10 % (Q) around 1.977 MHz, and the phase imbalance with
-sigma = 0.12 degree. Min and Max of the other rows are over the three
+0.09 % (I) and 0.10 % (Q) around 1.951 MHz, and the phase imbalance with
+sigma = 0.18 degree. Min and Max of the other rows are over the three
 corners.
 
 The controller lofcal_iq_ctrl passes the same stock flow as lofcal_ctrl
@@ -717,8 +717,8 @@ each search ends on its own code, and its reset test in Icarus finds no output
 unknown once en is low.
 
 The gain imbalance stays small because the bias is shared: of the 30 dB
-gain's spread across samples (sigma 0.25 dB in each channel), all but
-0.013 dB moves I and Q together. The phase imbalance comes from what
+gain's spread across samples (sigma 0.083 dB in each channel), all but
+0.019 dB moves I and Q together. The phase imbalance comes from what
 each channel owns, first the filter resistors and then the op-amps' bias
 mirrors; R_P and the biquad's resistors are drawn wide for it (design notes,
 "Where the I/Q imbalance comes from").
@@ -758,17 +758,15 @@ sign-off run.
 Layout
 ------
 
-The A1 core, both op-amps, the comparator and the trim DAC are drawn, each by
-a Magic script in ``layout/`` from the kit's device generators (``make
-layout``, pictures by ``make layout-png``). Each passes Magic's and KLayout's
-DRC with no error and matches its schematic in LVS, and its own configuration
-in ``signoff/`` holds one figure of the block alone on its extracted netlist
-at the three corners. lofcal_bias, a1_load, a1_switch_drive, the RC pole and
-the biquad's resistors and capacitors are not drawn yet.
+Every leaf of the channel is drawn, each by a Magic script in ``layout/``
+from the kit's device generators (``make layout``, pictures by ``make
+layout-png``). Each passes Magic's and KLayout's DRC with no error and matches
+its schematic in LVS, and its own configuration in ``signoff/`` holds the
+figures of the block alone on its extracted netlist at the three corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 10 12 24 20
+   :widths: 16 18 10 14 24 18
 
    * - Leaf
      - Size, um
@@ -776,41 +774,86 @@ the biquad's resistors and capacitors are not drawn yet.
      - Devices
      - Figure of its own configuration
      - tt / ss_cold / ff_hot
+   * - lofcal_bias
+     - 102.0 x 132.0
+     - 13464
+     - 103 MOS, 34 R
+     - gm*R_B of the A1 unit
+     - 1.300 / 1.276 / 1.293
+   * - rc_pole
+     - 223.4 x 60.4
+     - 13488
+     - 6 R, 12 C
+     - pole frequency with the A1 core's gates at 30 dB
+     - 1.97 / 1.63 / 2.45 MHz
    * - a1_core
      - 169.4 x 124.4
      - 21150
-     - 468
+     - 468 MOS, 19 R
      - Gm step 30 to 18 dB
-     - 12.00 / 11.89 / 12.02 dB
-   * - opamp_main and opamp_cmfb (one op-amp)
-     - 61.4 x 142.9 and 50.4 x 43.4
-     - 8827 and 2212
-     - 56 and 12
-     - gain-bandwidth with its biquad load
-     - 101 / 85 / 116 MHz
-   * - comparator
-     - 23.6 x 48.2
-     - 1156
-     - 33
-     - wrong decisions at +-100 uV, +-1 mV and +-0.5 V
-     - 0 / 0 / 0
+     - 12.00 / 11.88 / 12.02 dB
+   * - a1_switch_drive
+     - 234.3 x 91.4
+     - 21415
+     - 120 MOS, 24 R, 4 C
+     - series switch 90 % on after its select rises
+     - 1.53 / 1.81 / 1.31 us
+   * - a1_sink and a1_cmfb (A1's load)
+     - 22.4 x 27.4 and 45.9 x 67.1
+     - 614 and 3080
+     - 6 MOS and 19 MOS
+     - A1's output common mode above vcm, with the core and the bias
+     - 63.9 / 48.3 / 87.6 mV
    * - trim_dac
      - 198.4 x 52.7
      - 10518
-     - 241
+     - 241 MOS
      - step between codes 63 and 64
      - 2.00 / 2.00 / 2.00 units
+   * - opamp_main and opamp_cmfb (one op-amp)
+     - 61.4 x 142.9 and 50.4 x 43.4
+     - 8827 and 2212
+     - 56 MOS, 2 R, 2 C and 12 MOS, 10 R
+     - gain-bandwidth with its biquad load
+     - 101 / 84 / 116 MHz
+   * - tow_thomas_rc
+     - 178.3 x 112.2
+     - 20002
+     - 14 R, 16 C
+     - biquad f0 with both op-amps
+     - 1.83 / 1.49 / 2.32 MHz
+   * - comparator
+     - 23.6 x 48.2
+     - 1156
+     - 33 MOS
+     - wrong decisions at +-100 uV, +-1 mV and +-0.5 V
+     - 0 / 0 / 0
 
-The channel holds two op-amps, so its drawn leaves cover about 0.055 mm2.
-Devices are the transistors of the extraction, dummies included. The areas
-are signoff's ``CELL.area_um2``.
+The channel holds two op-amps, so its leaves cover about 0.127 mm2. Devices
+are the transistors (MOS), poly resistor segments (R) and MIM units (C) of
+the extraction, dummies included, and the areas are signoff's
+``CELL.area_um2``, all from the same run as the tables above. The five leaves
+drawn last have their pins on metal3 at the edge that faces their neighbour
+in the channel's floorplan.
+
+.. image:: lofcal_bias_layout.png
+
+.. image:: rc_pole_layout.png
 
 .. image:: a1_core_layout.png
+
+.. image:: a1_switch_drive_layout.png
+
+.. image:: a1_sink_layout.png
+
+.. image:: a1_cmfb_layout.png
+
+.. image:: trim_dac_layout.png
 
 .. image:: opamp_main_layout.png
 
 .. image:: opamp_cmfb_layout.png
 
-.. image:: comparator_layout.png
+.. image:: tow_thomas_rc_layout.png
 
-.. image:: trim_dac_layout.png
+.. image:: comparator_layout.png

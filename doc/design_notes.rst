@@ -929,6 +929,372 @@ read the same THD from 2 us after the start on, the small tone under a 0.6 V
 blocker had settled within 2e-4 after 2 us, and the out-of-band product
 within 2e-5 after 2.5 us.
 
+The remaining leaves drawn
+--------------------------
+
+Every leaf of the channel is now drawn: besides the A1 core, both op-amp
+leaves, the comparator and the DAC, the bias (lofcal_bias), A1's load
+(a1_sink and a1_cmfb), the switch drive (a1_switch_drive), the RC pole
+(rc_pole) and the biquad's resistors and capacitors, which became the leaf
+tow_thomas_rc. tow_thomas is now a level of two op-amps and that leaf, and
+moving the passives into it changed no element. Every channel bench
+simulates the ten extractions. Each new leaf has its pins on metal3 at the
+edge that faces its neighbour in the floorplan of the plan's "Assembly"
+section, and a configuration of its own with a row on that block alone.
+
+Bias at half the gain spread
+   The bias's own threshold mismatch moved every gain alike: in the 20-sample
+   mismatch run at tt the 30 dB gain spread with sigma = 0.25 dB and the
+   lowest ``gain_step_1_mc`` sample read 11.70 dB, the smallest margin of any
+   row. Each beta-multiplier device now has four times the unit count at the
+   unit's current density: four diode units against sixteen K units, both
+   cascodes and the nMOS mirror four times as wide, and R_B as four parallel
+   strings of its eight segments. That is four copies of the old core in
+   parallel, so gm*R_B stays at 1.300 at tt while the threshold mismatch
+   between the sides halves. With the bias still a schematic the spread fell
+   to 0.105 dB and the lowest step to 11.90 dB (``signoff sim
+   signoff/lofcal_baseband.toml ac --corner tt``, before and after the
+   change). On the drawn bias, where every finger draws its own mismatch, the
+   spread is 0.083 dB and the lowest step 11.94 dB (own stretch row
+   ``gain_max_sigma_mc``, printed against 0.11 dB). The bias draws 139 uA
+   at tt rather than 81 uA. The ``startup`` bench reads the core current
+   from the drop across R_B against one string's replica in the bench,
+   because an extracted leaf keeps no device names, and start-up after
+   enable went from 0.175 to 0.195 us at tt.
+
+gm*R_B of the drawn bias
+   The extracted bias gives 1.300, 1.276 and 1.293 at tt, ss_cold and
+   ff_hot, against 1.300, 1.266 and 1.297 on the schematic. The difference
+   is the kit's model for an nf = 4 device against four one-finger devices,
+   which is how Magic extracts the nMOS mirror and the tail reference:
+   written as one-finger instances the schematic gives the extracted figures
+   to four digits. At ff_cold_1v98_rchigh the row reads 1.372, still over
+   its 1.365, and the fourth attempt is recorded with the other three.
+
+C1 and C2 trimmed for the drawn fringe
+   With the biquad's capacitors drawn as four MIM units a side at the
+   schematic's area, the extracted f0 read 1.76 MHz at tt against 1.835 on
+   the schematic. The kit's MIM model counts area only, and the extraction
+   adds some 45 fF of fringe between the plates of each unit, 190 fF a
+   side. The units are now 22.325 um rather than 22.765 um, which puts f0
+   at 1.83 MHz on the extraction (``tow_thomas_rc`` configuration). C_P
+   gains 0.86 pF in the same way and was left as drawn: with the A1 core's
+   gates at 30 dB the pole reads 1.97 MHz at tt against its 1.92 MHz design,
+   where the schematic alone gave 2.07 MHz (``rc_pole`` configuration).
+
+Plates of the biquad's capacitors
+   The top plate of C1 and C2 faces the summing node (sp and sn for C1, i2p
+   and i2n for C2), and the bottom plate, with its 50 fF or so to the
+   substrate, hangs on the op-amp output that drives it. The extraction puts
+   24 fF on each summing node and 50 fF on each op-amp output. No metal5 and
+   no supply strap crosses the capacitors. C_P is two antiparallel halves
+   (top plate on outp in one, on outn in the other), so its bottom plates
+   load outp and outn with 90.6 and 89.4 fF.
+
+Off-grid unit coordinates
+   The first tow_thomas_rc left half its nets open in the extraction. Unit
+   coordinates written as w/2 + 0.93 fell off the 5 nm grid, and vias that
+   rounded below their minimum size were dropped from the GDS. The script
+   now places everything on grid coordinates, as the generator draws it.
+
+Metal3 beside a MIM
+   rc_pole's first draft ran metal3 of another net 1.0 um from a capacitor,
+   and the kit asks for 1.34 um (capm.11), so its buses moved out to 1.6 um.
+   In the switch drive the ramp capacitor's vss contact moved below the
+   capacitor, because a via2 under it is refused, and the 12 pair's
+   capacitor cell is mirrored to keep 1.2 um to other metal3.
+
+Sink drains facing one way
+   With a1_sink's drains facing the centre, each outp drain had a vss source
+   0.9 um away while the outn drains faced each other, and outp carried 8.6
+   fF to vss against 4.9 fF on outn. Every finger now has its source on the
+   left (D A B B A D, one 24 um finger a letter), which gives 8.88 and 8.79
+   fF. In a1_cmfb the outn gate track alone first crossed the row to its
+   pin, 1.4 fF more than outp's. outp's track now runs on over the second
+   sense device, which leaves 0.1 fF between them.
+
+Slow level detectors in the drawn drive
+   The switch drive's level detectors are ratioed inverters with a weak
+   pMOS, so their outputs move slowly, about 6 ns for each fF at ss_cold. In
+   the first drawing 35 fF of wiring on them, much of it coupling to their
+   own inverted outputs on the next track, moved the rising dead time at
+   ss_cold from 205 to 350 ns. With each detector beside its loads it reads
+   303 ns (224 ns at tt, 212 on the schematic). The gate of each pair then
+   floats longer before the series switch conducts, so the zero-input step
+   at the gain changes grew at ss_cold from 2.67 to 3.25 mV, and in the
+   mismatch run from 3.80 to 4.37 mV at worst (limit 10 mV). Two gate stubs
+   of the drive's first drawing met at one x and shorted ser_low to ser,
+   which LVS caught; the gate channel is now split into an nMOS half and a
+   pMOS half.
+
+A global that a loop overwrote
+   The bias script's first build wrote no GDS: a loop variable named out
+   replaced the painting helpers' global out, the GDS folder. The loop
+   variable has another name now.
+
+Inner nets that benches read
+   The ``dcop`` bench reads a1_cmfb's inner nets a and t, ``bias`` reads
+   x, gn and g1, and ``startup`` reads s2. An extraction keeps only the
+   names labelled in the top cell, so each drawn leaf labels those nets.
+
+Channel rows with ten extractions
+   The table gives every row of ``signoff run signoff/lofcal_baseband.toml``
+   with the five first leaves extracted and the rest as schematics (the
+   redesigned bias included), and then with all ten extracted. Corner rows
+   show tt and the range over the three corners, mismatch rows the range of
+   the 20 samples. Both runs are from this machine, on the commit before the
+   layout keys went in and on the commit that added them. C_P's split into
+   two halves and the trimmed C1 and C2 came in between, so their effect is
+   part of the second column.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Unit
+        - Five leaves extracted
+        - Ten leaves extracted
+      * - ``offset_residual``
+        - uV
+        - -270.6 (-317.3 to -219.9)
+        - -270.6 (-317.7 to -219.2)
+      * - ``offset_residual_mc``
+        - uV
+        - -189.7 to 448.8
+        - -295.8 to 259.2
+      * - ``cancel_offset_tt``
+        - uV
+        - -166.7
+        - -166.7
+      * - ``cancel_offset``
+        - uV
+        - -152.1 to 152.1
+        - -139.9 to 140.0
+      * - ``output_step``
+        - mV
+        - 1.487 (0.808 to 2.670)
+        - 1.486 (0.8005 to 3.251)
+      * - ``output_step_mc``
+        - mV
+        - 0.7814 to 3.796
+        - 1.018 to 4.369
+      * - ``gain_step_1``
+        - dB
+        - 12.00 (11.88 to 12.02)
+        - 12.00 (11.90 to 12.01)
+      * - ``gain_step_2``
+        - dB
+        - 12.00 (11.93 to 12.02)
+        - 12.00 (11.94 to 12.01)
+      * - ``gain_step_1_mc``
+        - dB
+        - 11.90 to 12.10
+        - 11.94 to 12.11
+      * - ``gain_step_2_mc``
+        - dB
+        - 11.93 to 12.08
+        - 11.96 to 12.07
+      * - ``attenuation_5mhz``
+        - dB
+        - 24.92 (18.90 to 30.20)
+        - 25.31 (19.28 to 30.61)
+      * - ``noise``
+        - uV
+        - 20.41 (19.97 to 20.44)
+        - 20.53 (20.06 to 20.58)
+      * - ``cal_time``
+        - us
+        - 18.30 (18.30 to 18.30)
+        - 18.30 (18.30 to 18.30)
+      * - ``power``
+        - mW
+        - 3.318
+        - 3.318
+      * - ``drift_cold``
+        - uV
+        - -128.9 to 416.0
+        - -279.9 to 394.1
+      * - ``drift_hot``
+        - uV
+        - -347.7 to 434.3
+        - -442.2 to 419.7
+      * - ``pm_opamp1``
+        - deg
+        - 92.96 (89.08 to 96.90)
+        - 91.45 (87.64 to 95.41)
+      * - ``pm_opamp2``
+        - deg
+        - 88.21 (82.77 to 93.40)
+        - 86.89 (81.51 to 92.11)
+      * - ``pm_cmfb1``
+        - deg
+        - 65.36 (62.85 to 66.85)
+        - 65.28 (62.76 to 66.79)
+      * - ``pm_cmfb2``
+        - deg
+        - 64.34 (61.60 to 67.05)
+        - 64.25 (61.51 to 66.98)
+      * - ``pm_a1_cm``
+        - deg
+        - 90.38 (89.75 to 94.05)
+        - 89.85 (89.22 to 93.68)
+      * - ``startup_power_on``
+        - us
+        - 0.9773 (0.8225 to 1.170)
+        - 0.9782 (0.8209 to 1.172)
+      * - ``startup_enable``
+        - us
+        - 0.1749 (0.1179 to 0.3221)
+        - 0.195 (0.136 to 0.3628)
+      * - ``model_gain``
+        - dB
+        - 0.0015 (0.0015 to 0.004368)
+        - 0.001448 (0.001448 to 0.003704)
+      * - ``logic_bench``
+        - 
+        - 0
+        - 0
+      * - ``logic_reset``
+        - 
+        - 0
+        - 0
+      * - ``flow_slack_slow``
+        - ns
+        - 0.3662
+        - 0.3662
+      * - ``flow_slack_fast``
+        - ns
+        - 0.0981
+        - 0.0981
+      * - ``flow_violations``
+        - 
+        - 0
+        - 0
+      * - ``cancel_offset_ss_full``
+        - uV
+        - 217.4
+        - 130.5
+      * - ``output_step_blocker``
+        - mV
+        - 1.011 (1.011 to 2.119)
+        - 1.110 (1.110 to 2.062)
+      * - ``output_step_gain18``
+        - mV
+        - 0.7549 (0.5362 to 1.020)
+        - 0.8102 (0.5653 to 1.136)
+      * - ``dc_sign``
+        - 
+        - 31.02 (30.23 to 31.02)
+        - 31.02 (30.43 to 31.02)
+      * - ``bias_gm_rb``
+        - 
+        - 1.300 (1.266 to 1.300)
+        - 1.300 (1.276 to 1.300)
+      * - ``gain_max_sigma_mc``
+        - dB
+        - 0.105
+        - 0.08299
+      * - ``dac_mid_step``
+        - units
+        - 1.692 to 2.418
+        - 1.824 to 2.335
+      * - ``comparator_decisions``
+        - 
+        - 0 (0 to 0)
+        - 0 (0 to 0)
+      * - ``switch_dead_time_rise``
+        - ns
+        - 212.2 (204.7 to 217.9)
+        - 224.0 (224.0 to 303.1)
+      * - ``switch_dead_time_fall``
+        - ns
+        - 26.85 (25.83 to 486.0)
+        - 32.67 (31.10 to 564.4)
+      * - ``cosim_search``
+        - 
+        - 0
+        - 0
+      * - ``cosim_gain_select``
+        - 
+        - 0
+        - 0
+      * - ``startup_floor_power_on``
+        - uA
+        - 9.535 (7.029 to 12.43)
+        - 9.535 (7.028 to 12.43)
+      * - ``startup_floor_enable``
+        - uA
+        - 9.535 (7.029 to 12.43)
+        - 9.535 (7.028 to 12.43)
+      * - ``startup_enable_search``
+        - us
+        - 0.1749 (0.1179 to 0.3221)
+        - 0.195 (0.136 to 0.3628)
+      * - ``opamp_gbw``
+        - MHz
+        - 100.7 (83.86 to 115.6)
+        - 100.7 (84.10 to 115.5)
+      * - ``noise_rpoly``
+        - 
+        - 1 (1 to 1)
+        - 1 (1 to 1)
+      * - ``opamp1_crossover``
+        - 
+        - 40.34 (34.75 to 43.23)
+        - 39.23 (33.75 to 42.25)
+      * - ``opamp2_crossover``
+        - 
+        - 50.39 (43.92 to 53.31)
+        - 49.23 (42.82 to 52.38)
+      * - ``model_step_1``
+        - dB
+        - 12.00 (11.88 to 12.02)
+        - 12.00 (11.90 to 12.01)
+      * - ``model_sweep_offsets``
+        - 
+        - 45.00 (45.00 to 45.00)
+        - 45.00 (45.00 to 45.00)
+      * - ``model_sweep_failures``
+        - 
+        - 0 (0 to 0)
+        - 0 (0 to 0)
+      * - ``model_sweep_residual``
+        - uV
+        - 270.4 (219.6 to 317.2)
+        - 270.4 (218.8 to 317.6)
+
+   Most rows move by a few tenths of a percent. The zero-input step at the
+   gain changes and its mismatch spread grew by about a fifth at ss_cold
+   (see "Slow level detectors in the drawn drive"), and the mismatch rows
+   that fingers and resistor segments drawing their own mismatch reshape
+   (residual, drift, DAC step) moved within their limits. The spread of the
+   30 dB gain fell from 0.105 to 0.083 dB.
+
+KLU in every transient deck
+   The decks that solve the channel's frames, the blocker twins, the ac,
+   stability, model, drift and pair decks already used KLU. Of the rest, the
+   ``startup``, ``cosim`` and ``biquad`` decks give the default solver's
+   figures to every printed digit with KLU and now use it (57.8 against 51.3
+   s, 3.3 against 3.2 s and 7.7 against 8.1 s for ``signoff sim`` at tt,
+   set-up included). The ``comparator`` deck moved in the fourth digit
+   (delay 33.458 against 33.499 ns, kick 30.097 against 30.075 mV), so it
+   keeps the default solver, and so does ``noise``. With KLU already on the
+   long decks the 1.3 to 1.6 times that the plan expected from it had been
+   taken before these leaves came in.
+
+Channel run time with ten extractions
+   The same channel deck at tt, run by ngspice side by side with five and
+   with ten leaves extracted, took 168 and 181 s of CPU (``signoff sim
+   signoff/lofcal_baseband.toml channel --corner tt --samples 0``), 7.5 %
+   more for 6382 equations against 5915. The transient takes 6598 accepted
+   steps of the 8072 tried, about 70 a microsecond where the channel rests,
+   up to 200 a microsecond during the search and 170 to 330 where a gain
+   change completes, and spends two thirds of its time loading devices. A
+   gain test step 3 us earlier in the ``channel`` and ``iq`` runs would
+   have saved 3 % of them, but 38 to 40 us is still inside the last change's
+   settling: the DC gain then read 30.942 against 31.019, so the runs keep
+   their length.
+
 Open points
 -----------
 
@@ -942,6 +1308,14 @@ Op-amp 2's CMFB does not hold the output common mode once the output swings
 past about 0.8 V peak differential (section "Large-signal figures"): it falls
 to 0.38 V at ff_hot and rises to 0.81 V at ss_cold, where the CMFB sense
 device's tail has 88 mV left. The loop has not been traced further.
+
+The switch drive's level detectors are ratioed inverters with a weak pMOS,
+and their outputs slow by about 6 ns for each fF of wiring at ss_cold. The
+drawn drive keeps some 11 fF on each, which holds the rising dead time at
+303 ns there against 212 ns on the schematic and makes the zero-input step
+at the gain changes the largest at ss_cold (3.25 mV). A stronger detector
+pMOS would cut the sensitivity but moves the detector's level, and that has
+not been tried.
 
 The own-well islands of pairs 3 and 1 have no dummy devices at their ends,
 while pair 12's rows, the tails and the resistor array do. The plan asks for
@@ -958,9 +1332,8 @@ Crossed corners
 
 ``make crossings`` runs each block's shortest bench once at the four
 crossings that the specification's ranges allow (``benches/crossings.sh``
-with ``benches/crossings.toml``, A1 core extracted, everything else
-schematic). The run below is from the design as committed here, after the
-bias core was cascoded.
+with ``benches/crossings.toml``). The run below has every one of the ten
+leaves extracted, from the design as committed here.
 
 .. list-table::
    :header-rows: 1
@@ -971,94 +1344,95 @@ bias core was cascoded.
      - ff_hot_1v62_rclow
      - ss_cold_1v98_rclow
    * - gm*R_B (bias)
-     - 1.247
-     - 1.377 (over 1.365)
-     - 1.259
-     - 1.311
+     - 1.249
+     - 1.372 (over 1.365)
+     - 1.257
+     - 1.315
    * - Gain steps, dB (ac)
-     - 11.83, 11.91
-     - 12.23, 12.11
+     - 11.84, 11.91
+     - 12.22, 12.11
      - 11.91, 11.96
-     - 12.01, 12.01
+     - 12.02, 12.01
    * - Core's Gm steps, dB (a1)
-     - 11.83, 11.91
-     - 12.23, 12.11
+     - 11.84, 11.91
+     - 12.21, 12.10
      - 11.91, 11.96
-     - 12.01, 12.00
+     - 12.02, 12.01
    * - Attenuation at 5 MHz, dB (ac)
-     - 18.6
-     - 30.5
-     - 19.1
-     - 17.0
+     - 19.0
+     - 30.8
+     - 19.3
+     - 17.4
    * - Channel -3 dB, MHz (ac)
-     - 2.54
-     - 1.59
      - 2.49
-     - 2.68
+     - 1.58
+     - 2.46
+     - 2.64
    * - Phase margin op-amp 1 / 2, deg (stability)
-     - 93.7 / 87.8
-     - 106.8 / 103.0
-     - 94.9 / 88.9
-     - 98.5 / 92.6
+     - 85.6 / 79.3
+     - 97.8 / 94.5
+     - 87.1 / 80.8
+     - 89.2 / 83.3
    * - Crossover over f_rc, op-amp 1 / 2 (stability)
-     - 34.1 / 41.3
-     - 49.0 / 58.2
-     - 33.9 / 40.7
-     - 40.4 / 48.6
+     - 32.6 / 41.4
+     - 47.2 / 59.0
+     - 32.1 / 40.6
+     - 38.3 / 48.4
    * - CMFB and A1 CM margins, deg (stability)
-     - 60.1, 61.9, 86.1
-     - 72.6, 75.2, 88.8
-     - 64.6, 66.8, 90.8
-     - 62.9, 64.3, 84.5
+     - 57.5, 55.6, 89.0
+     - 71.2, 71.1, 90.7
+     - 61.7, 60.6, 93.6
+     - 60.7, 58.4, 87.3
    * - Op-amp GBW, MHz (opamp)
-     - 76
-     - 197
-     - 74
-     - 175
+     - 111
+     - 95
+     - 109
+     - 135
    * - Start-up after ramp / enable, us (startup)
-     - 0.98 / 0.17
-     - 0.84 / 0.11
-     - 0.94 / 0.14
-     - 0.87 / 0.11
+     - 1.07 / 0.31
+     - 0.90 / 0.08
+     - 0.94 / 0.22
+     - 0.96 / 0.16
    * - Comparator wrong decisions (comparator)
      - 0
      - 0
      - 0
      - 0
    * - DAC step at codes 63 to 64, units (dac)
+     - 2.01
      - 2.00
      - 2.00
      - 2.00
-     - 2.00
-   * - Switch dead time, ns (switch_drive, soft drive)
-     - 24.8
-     - 31.8
-     - 44.7
-     - 22.1
+   * - Switch dead time, ns (switch_drive)
+     - 25.5
+     - 60.0
+     - 84.5
+     - 23.6
    * - Biquad f0 MHz, Q (biquad)
-     - 2.32, 1.15
+     - 2.30, 1.14
      - 1.49, 1.06
-     - 2.27, 1.15
-     - 2.53, 1.08
+     - 2.28, 1.15
+     - 2.51, 1.08
 
-The dead-time row is from the soft switch drive, run alone at each crossing
-(``signoff sim benches/crossings.toml switch_drive --corner CORNER``,
-schematic). There the shunt is 90 % on 0.56 to 1.08 us after its select falls,
-and the series switch 90 % on 0.97 to 1.79 us after it rises, the longest at
-ff_cold_1v98_rchigh, where R_on and the ramp capacitor are both high.
+The dead-time row is the falling select's dead time of the extracted drive.
+At the same crossings the shunt is 90 % on 0.65 to 1.24 us after its select
+falls, and the series switch 90 % on 1.07 to 1.94 us after it rises, the
+longest at ff_cold_1v98_rchigh, where R_on and the ramp capacitor are both
+high.
 
 Before the cascode, the same run gave gm*R_B of 1.39 to 1.69 and
 gain_step_1 of 12.54 dB at ff_cold_1v98_rchigh, a miss of the 12.5 dB limit
 (see "gm*R_B following the supply" above). The crossover rows then held the
 absolute crossover and missed at ss_cold_1v98_rclow (see "Crossover window
 moved by the corners"). Both were mended at the cause. The only row still
-missed is gm*R_B at ff_cold_1v98_rchigh, 1.377 against at most 1.365, which
-stays in ``signoff/pending`` with its attempts.
+missed is gm*R_B at ff_cold_1v98_rchigh, 1.372 against at most 1.365 (1.377
+before the bias grew fourfold), which stays in ``signoff/pending`` with its
+four attempts.
 
-The attenuation at ss_cold_1v98_rclow is 17.0 dB, above the 15 dB limit but
+The attenuation at ss_cold_1v98_rclow is 17.4 dB, above the 15 dB limit but
 below the 18 dB that the plan expected everywhere. Cold poly resistors read
 lower, and with resistors and capacitors both at their low corner the RC
-product is the smallest of any case, so the -3 dB point moves to 2.68 MHz.
+product is the smallest of any case, so the -3 dB point moves to 2.64 MHz.
 Nothing in the channel tunes the filter, so the attenuation follows the RC
 spread.
 
@@ -1136,7 +1510,7 @@ were resized for the drawn parasitics (``signoff/lofcal_crossings.toml``);
 that is inside the window of 25 to 66. With the wider filter resistors it
 crosses at 60.3.
 
-The model bench places the channel's -3 dB point 0.4 to 0.5 % below the
+The model bench places the channel's -3 dB point about 0.4 % below the
 transistors' and its attenuation at 5 MHz 0.4 dB above them at every corner,
 while the gains agree within 0.004 dB. The model takes the front end as one
 pole fitted at its -3 dB point and the biquad as an ideal second-order section
@@ -1162,3 +1536,20 @@ start-up, also in the single channel, where those outputs stay open. We have
 not run the bias without them to confirm it. The row
 ``startup_enable_search`` holds the time to 2.5 us.
 
+
+The new leaves came out larger or smaller than planned. lofcal_bias is
+13,464 um2 against about 0.01 mm2: its 32 um finger rows sit in three
+islands each, with taps between the wells, and its buses run on both flanks.
+rc_pole is 13,488 um2 against 0.011 mm2, because the resistor block sits
+beside the capacitor array and adds 41 um of width. tow_thomas_rc is 20,002
+um2 against 0.03 mm2: its 16 MIM units take 8,000 um2 and its 14 resistor
+segments about 3,400 um2, so the rest is the buses between the columns
+rather than the two thirds that the plan allowed. The spread of the 30 dB
+gain is 0.083 dB on the drawn bias, below the 0.11 dB expected, because
+every extracted finger draws its own mismatch and the sides average over
+more devices than the four and sixteen units of the schematic. Its lowest
+``gain_step_1_mc`` sample reads 11.94 dB. Start-up after enable takes 0.195
+us at tt and 0.36 us at ss_cold (``startup``), against 0.16 and 0.18 us with
+the single-width bias and 0.175 and 0.32 us with the wider bias's
+schematic, because g1 and gn now carry four times the gate area. The row
+``startup_enable_search`` holds it to 2.5 us.

@@ -414,3 +414,89 @@ planted fault in ``signoff/lofcal_baseband.toml``.
        ``flow_iq_violations``. The planted fault
        ``fault_sar_keep_inverted_iq`` runs the keep fault against the
        two-channel testbench.
+
+
+Fourth review: the remaining leaves and the macros
+--------------------------------------------------
+
+With five leaves drawn, the plan's remaining leaves, the assembly of the
+channel and pair macros and the CI budget were read against the netlists by
+hand calculation. R31, R33, R34 and R35 belong to the leaves drawn since,
+and R30 to the CI time. R29 and R32 belong to the macros, which are not
+built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The channel macro leaves lofcal_bias out, while lofcal_channel holds
+       the bias, so the macro has no level to match in LVS and a pair of
+       two lofcal_channel holds two biases.
+     - serious
+     - lofcal_path holds what one channel owns, with the bias lines as
+       ports; lofcal_channel is lofcal_bias and one lofcal_path, lofcal_iq
+       lofcal_bias and two.
+     - Not built yet: LVS of both macros against their levels, which come
+       with the macros.
+   * - R30
+     - The models configuration's rows, the pair's benches and the new
+       extractions do not fit 30 minutes on 8 cores.
+     - serious
+     - Every transient deck whose figures equal the default solver's uses
+       KLU, ``.noise`` keeps the default solver, and each configuration's
+       CPU-seconds and the clean-clone CI time are recorded at each landing.
+     - The CI time of each landing on a clean clone (design notes, "Channel
+       run time with ten extractions" and "CI time with ten extractions").
+   * - R31
+     - K = 8 in the bias leaves 0.63 to 0.77 of the gain spread rather than
+       half, and moves gm*R_B out of its row.
+     - serious
+     - K stays 4, and every beta-multiplier device grows fourfold at the
+       unit's current density, which keeps gm*R_B and the segment counts.
+     - ``bias_gm_rb`` at the three corners (1.300, 1.276 and 1.293 on the
+       drawn bias, and the same row in its own configuration), and the
+       stretch row ``gain_max_sigma_mc``, the sigma of the 30 dB gain in the
+       mismatch run against 0.11 dB: 0.25 dB before, 0.105 dB on the
+       schematic and 0.083 dB on the drawn bias. ``gain_step_1_mc``'s lowest
+       sample moved from 11.70 to 11.94 dB.
+   * - R32
+     - The supply drops between the bias's vdd and each core's tails, which
+       set the pair's gain imbalance, are never simulated.
+     - serious
+     - One vdd star from the bias to every tail array, or a current to each
+       channel turned into vbp beside its tails; the pair macro extracted
+       with resistance.
+     - Not built yet: the pair macro's I/Q gain row on a resistive
+       extraction with the drop to each tail array printed.
+   * - R33
+     - A MIM's first terminal is its top plate, and a supply strap over C1
+       puts some 140 fF of supply on a summing node.
+     - moderate
+     - The top plate of C1 and C2 faces the summing node and is written
+       beside each capacitor in spice/tow_thomas_rc.sp and in its script;
+       the leaf has no metal5 and no strap over the capacitors.
+     - LVS of tow_thomas_rc and its rows ``biquad_f0`` and ``biquad_q`` on
+       its extraction (1.83 MHz and 1.086 at tt), and every channel bench,
+       which simulates that extraction.
+   * - R34
+     - The RC pole alone reads 13 % high, because C_P is drawn short for A1's
+       gates.
+     - moderate
+     - The pole's row loads rc_pole with the A1 core at 30 dB.
+     - ``rc_pole_frequency`` in ``signoff/rc_pole.toml``: 1.97, 1.63 and
+       2.45 MHz at tt, ss_cold and ff_hot, with 2.07 MHz at tt printed
+       without the core.
+   * - R35
+     - A bench of a1_load alone needs a stand-in for A1's 150 uA a side.
+     - moderate
+     - The row runs a1_load with the A1 core and lofcal_bias.
+     - ``a1_output_cm`` in ``signoff/a1_load.toml``: A1's output common mode
+       above vcm at 63.9, 48.3 and 87.6 mV (tt, ss_cold, ff_hot), against a
+       window of 35 to 110 mV that a swapped sense pair or a loop gain a
+       quarter as large fails.

@@ -26,9 +26,9 @@ a kit resistor, so the gain follows the filter resistors.
 The circuits are hand-written SPICE for ngspice 45 (`spice/`, one block a
 file), the calibration logic is synthesisable SystemVerilog (`rtl/`) that runs
 inside the transistor benches through d_cosim and Verilator, and the benches
-are plain ngspice decks (`benches/`). The A1 core, both op-amps, the
-comparator and the trim DAC are drawn in Magic from the kit's device
-generators, and every channel bench simulates their extracted layouts.
+are plain ngspice decks (`benches/`). Every leaf of the channel is drawn in
+Magic from the kit's device generators, and every channel bench simulates the
+ten extracted layouts.
 
 The receiver's I and Q channels come as the pair lofcal_iq: two signal paths
 on one bias and one controller, so that both gains move together with the
@@ -41,42 +41,42 @@ The figures below come from `signoff run signoff/lofcal_baseband.toml` in
 `.ci/run` on a clean clone of this design, which ended in `SIGNOFF PASS`.
 Every bench that contains the channel (`channel`, `channel_offset`, `channel_blocker`,
 `channel_gain18`, `ac`, `noise`, `stability`, `startup`, `drift`, `model`)
-simulates the extracted layouts of the A1 core, both op-amps, the comparator
-and the trim DAC, with lofcal_bias, a1_load, a1_switch_drive, the RC pole and
-the biquad's resistors and capacitors as schematics; that is "extracted
-leaves" in the Source column. The `opamp` bench runs the op-amp's extracted
-leaves on a lofcal_bias schematic, and the `bias` and `switch_drive` benches
-run schematics alone.
+simulates the extracted layouts of all ten leaves (lofcal_bias, rc_pole, the
+A1 core, a1_switch_drive, a1_sink, a1_cmfb, the trim DAC, both op-amp leaves,
+tow_thomas_rc and the comparator); that is "extracted leaves" in the Source
+column. The `opamp`, `bias` and `switch_drive` benches run their blocks'
+extracted leaves too.
 "Corners" means tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 85 C, low), and "mismatch" 20
 fixed-seed samples at tt.
 
 | Figure | Limit | tt | Over the corners | Mismatch (20 samples) | Bench | Source |
 |---|---|---|---|---|---|---|
-| Residual offset after trim, zero input | within +-1000 uV | -271 uV | -317 to -220 uV | -344 to 129 uV | channel | extracted leaves |
+| Residual offset after trim, zero input | within +-1000 uV | -271 uV | -318 to -219 uV | -296 to 259 uV | channel | extracted leaves |
 | Residual with -20 mV applied | within +-1000 uV | -167 uV | | | channel_offset | extracted leaves |
-| Residual with -10 / +10 mV applied | within +-1000 uV | 17 / -17 uV | -160 to 160 uV | | channel_offset | extracted leaves |
-| Residual with -24 mV applied, ss_cold | within +-1000 uV | | -221 uV | | channel_offset | extracted leaves |
-| Output step at the gain changes | at most 10 mV | 1.49 mV | 0.81 to 2.68 mV | 1.13 to 3.76 mV | channel | extracted leaves |
-| Output step, 18 dB requested from enable | at most 10 mV | 0.75 mV | 0.54 to 1.02 mV | | channel_gain18 | extracted leaves |
-| Output step at 30 to 18 and 18 to 30 dB with a 15 MHz blocker of 100 mV peak differential | at most 10 mV (own row) | 1.01 mV | 1.01 to 2.13 mV | | channel_blocker | extracted leaves |
-| Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.89 to 12.02 dB | 11.70 to 12.25 dB | ac | extracted leaves |
-| Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.93 to 12.01 dB | 11.82 to 12.10 dB | ac | extracted leaves |
-| DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.3 to 31.0 | | ac | extracted leaves |
-| Attenuation at 5 MHz | at least 15 dB | 24.9 dB | 18.9 to 30.2 dB | | ac | extracted leaves |
-| Input-referred noise, 10 kHz to 1.92 MHz | at most 30 uVrms | 20.4 uVrms | 20.0 to 20.4 uVrms | | noise | extracted leaves |
+| Residual with -10 / +10 mV applied | within +-1000 uV | 17 / -17 uV | -140 to 140 uV | | channel_offset | extracted leaves |
+| Residual with -24 mV applied, ss_cold | within +-1000 uV | | 131 uV | | channel_offset | extracted leaves |
+| Output step at the gain changes | at most 10 mV | 1.49 mV | 0.80 to 3.25 mV | 1.02 to 4.37 mV | channel | extracted leaves |
+| Output step, 18 dB requested from enable | at most 10 mV | 0.81 mV | 0.57 to 1.14 mV | | channel_gain18 | extracted leaves |
+| Output step at 30 to 18 and 18 to 30 dB with a 15 MHz blocker of 100 mV peak differential | at most 10 mV (own row) | 1.11 mV | 1.11 to 2.06 mV | | channel_blocker | extracted leaves |
+| Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.90 to 12.01 dB | 11.94 to 12.11 dB | ac | extracted leaves |
+| Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.94 to 12.01 dB | 11.96 to 12.07 dB | ac | extracted leaves |
+| DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.4 to 31.0 | | ac | extracted leaves |
+| Attenuation at 5 MHz | at least 15 dB | 25.3 dB | 19.3 to 30.6 dB | | ac | extracted leaves |
+| Input-referred noise, 10 kHz to 1.92 MHz | at most 30 uVrms | 20.5 uVrms | 20.1 to 20.6 uVrms | | noise | extracted leaves |
 | Calibration time from enable | at most 20 us | 18.3 us | 18.3 us | | channel | extracted leaves |
-| Power after calibration | at most 7 mW | 3.21 mW | | | channel | extracted leaves |
-| Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 93 / 88 deg | 89 / 83 deg worst | | stability | extracted leaves |
-| Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 40.3 / 50.4 | 34.7 to 53.5 | | stability | extracted leaves |
+| Power after calibration | at most 7 mW | 3.32 mW | | | channel | extracted leaves |
+| Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 91 / 87 deg | 88 / 82 deg worst | | stability | extracted leaves |
+| Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 39.2 / 49.2 | 33.8 to 52.4 | | stability | extracted leaves |
 | Phase margin, op-amp 1 / op-amp 2 CMFB | at least 45 deg | 65 / 64 deg | 63 / 62 deg worst | | stability | extracted leaves |
-| Phase margin, A1 common-mode loop | at least 45 deg | 90 deg | 90 deg worst | | stability | extracted leaves |
-| Bias start-up after the supply ramp | at most 5 us | 0.96 us | 1.00 us worst | | startup | extracted leaves |
-| Bias start-up after enable | at most 5 us | 0.16 us | 0.18 us worst | | startup | extracted leaves |
-| Op-amp gain-bandwidth with its biquad load | at least 60 MHz | 101 MHz | 84 to 115 MHz | | opamp | extracted op-amp |
-| gm*R_B of the A1 unit | 1.235 to 1.365 | 1.30 | 1.27 to 1.30 | | bias | schematic |
-| Residual at -40 C after a 27 C trim (stretch) | within +-1000 uV | | | -310 to 434 uV | drift | extracted leaves |
-| Residual at 85 C after a 27 C trim (stretch) | within +-1000 uV | | | -292 to 272 uV | drift | extracted leaves |
+| Phase margin, A1 common-mode loop | at least 45 deg | 90 deg | 89 deg worst | | stability | extracted leaves |
+| Bias start-up after the supply ramp | at most 5 us | 0.98 us | 1.17 us worst | | startup | extracted leaves |
+| Bias start-up after enable | at most 5 us | 0.20 us | 0.36 us worst | | startup | extracted leaves |
+| Op-amp gain-bandwidth with its biquad load | at least 60 MHz | 101 MHz | 84 to 115 MHz | | opamp | extracted leaves |
+| gm*R_B of the A1 unit | 1.235 to 1.365 | 1.30 | 1.28 to 1.30 | | bias | extracted bias |
+| Spread of the 30 dB gain (stretch) | at most 0.11 dB | | | sigma 0.083 dB | ac | extracted leaves |
+| Residual at -40 C after a 27 C trim (stretch) | within +-1000 uV | | | -280 to 394 uV | drift | extracted leaves |
+| Residual at 85 C after a 27 C trim (stretch) | within +-1000 uV | | | -442 to 420 uV | drift | extracted leaves |
 
 The zero-input residual sits near half an LSB by construction. The DAC's
 differential current is an odd number of units, so with no offset the search
@@ -95,7 +95,7 @@ The real-number model, the logic and its flow are judged in the same run:
 |---|---|---|---|---|---|---|
 | Model gain at 30 dB against the transistors | at most 0.5 dB | 0.001 dB | 0.002 dB | 0.004 dB | model | model and extracted leaves |
 | Model calibration sweep, failures of 45 offsets | 0 (own row) | 0 | 0 | 0 | model | model with lofcal_ctrl |
-| Model calibration sweep, worst residual | within +-1000 uV (own row) | 270 uV | 220 uV | 317 uV | model | model with lofcal_ctrl |
+| Model calibration sweep, worst residual | within +-1000 uV (own row) | 270 uV | 219 uV | 318 uV | model | model with lofcal_ctrl |
 | Logic testbench failures, 26 checks | 0 | 0 | | | logic | lofcal_ctrl and the model, Icarus |
 | Outputs unknown in the reset test | 0 | 0 | | | logic | lofcal_ctrl, Icarus |
 | Routed slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.37 / 0.10 ns | | | flow | stock OpenROAD flow |
@@ -118,9 +118,9 @@ The same run holds the planted faults, each a patch in `tests/faults/`:
 | `fault_centroid_break` | one unit of pair 12 wired to the other side in the layout | `gain_step_1` |
 | `fault_degeneration_half` | two segments of R_D3 in parallel, in the schematic and the layout | `gain_step_1`, and as `fault_degeneration_half_model` the own row `model_step_1` |
 | `fault_sar_keep_inverted` | the search's keep decision inverted | `logic_bench`, and in the pair's configuration as `fault_sar_keep_inverted_iq` the own row `logic_iq_bench` |
-| `fault_ramp_lost` | the switch drive's ramp capacitor left out | the own row `output_step_blocker` at every corner (87.6, 13.5 and 110.1 mV at tt, ss_cold and ff_hot) |
+| `fault_ramp_lost` | the switch drive's ramp capacitor left out, in the schematic and the layout | the own row `output_step_blocker` at every corner (26.3, 93.7 and 60.2 mV at tt, ss_cold and ff_hot), and in the drive's own configuration its row `switch_connect_time` |
 
-At ff_hot the halved Miller capacitors move op-amp 1's crossover only to 61.3
+At ff_hot the halved Miller capacitors move op-amp 1's crossover only to 58.9
 times f_rc, inside its window, because the drawn op-amp adds about 0.12 pF
 beside each capacitor that the slip does not halve. That miss is listed in
 `signoff/pending`.
@@ -148,21 +148,21 @@ inp_q, inn_q, outp_q, outn_q for the two channels.
 
 The figures below come from `signoff run signoff/lofcal_iq.toml` in the same
 clean-clone run, which ended in `SIGNOFF PASS`. Its rows are the project's
-own, on the locked corners, with the same five leaves extracted in both
+own, on the locked corners, with the same ten leaves extracted in both
 channels.
 
 | Figure | Limit (own row) | tt | Over the corners | Mismatch (20 samples) | Bench |
 |---|---|---|---|---|---|
-| Gain imbalance Q against I at DC, 30 dB | within +-0.2 dB | | | -0.021 to 0.027 dB | iq_ac |
-| Gain imbalance at DC, 18 dB | within +-0.2 dB | | | -0.048 to 0.050 dB | iq_ac |
-| Gain imbalance at DC, 6 dB | within +-0.2 dB | | | -0.064 to 0.030 dB | iq_ac |
-| Phase imbalance at 1.92 MHz, 30 dB | within +-1 deg | | | -0.22 to 0.19 deg | iq_ac |
-| -3 dB bandwidth imbalance, 30 dB (stretch) | within +-0.5 % | | | -0.25 to 0.23 % | iq_ac |
-| Residual of I / Q, +10 mV at I and -10 mV at Q | within +-1000 uV | -17 / 17 uV | -160 to 160 uV | | iq_offset |
-| Residual of I / Q, zero input | within +-1000 uV | -271 / -271 uV | -317 to -220 uV | | iq |
-| Output step of I / Q at the gain changes | at most 10 mV | 1.49 / 1.49 mV | 0.81 to 2.67 mV | | iq |
+| Gain imbalance Q against I at DC, 30 dB | within +-0.2 dB | | | -0.034 to 0.034 dB | iq_ac |
+| Gain imbalance at DC, 18 dB | within +-0.2 dB | | | -0.048 to 0.088 dB | iq_ac |
+| Gain imbalance at DC, 6 dB | within +-0.2 dB | | | -0.076 to 0.094 dB | iq_ac |
+| Phase imbalance at 1.92 MHz, 30 dB | within +-1 deg | | | -0.28 to 0.32 deg | iq_ac |
+| -3 dB bandwidth imbalance, 30 dB (stretch) | within +-0.5 % | | | -0.24 to 0.24 % | iq_ac |
+| Residual of I / Q, +10 mV at I and -10 mV at Q | within +-1000 uV | -17 / 17 uV | -140 to 140 uV | | iq_offset |
+| Residual of I / Q, zero input | within +-1000 uV | -271 / -271 uV | -318 to -219 uV | | iq |
+| Output step of I / Q at the gain changes | at most 10 mV | 1.49 / 1.49 mV | 0.80 to 3.25 mV | | iq |
 | Calibration time of both channels | at most 20 us | 18.3 us | 18.3 us | | iq |
-| Power of the pair after calibration | at most 14 mW | 6.37 mW | | | iq |
+| Power of the pair after calibration | at most 14 mW | 6.47 mW | | | iq |
 | Pair's logic testbench failures, 29 checks | 0 | 0 | | | logic_iq |
 | Outputs of lofcal_iq_ctrl unknown in the reset test | 0 | 0 | | | logic_iq |
 | Routed slack of lofcal_iq_ctrl, slow and fast Liberty corners | at least 0 ns | 0.54 / 0.14 ns | | | flow_iq |
@@ -170,8 +170,8 @@ channels.
 
 Each channel calibrates in the pair as it does alone: at every corner the
 residuals of the `iq` and `iq_offset` benches equal the single channel's
-(`channel`, `channel_offset` at +-10 mV) to within 0.04 uV, and the output
-steps to within 0.5 uV, so neither search disturbs the other. The gain imbalance is
+(`channel`, `channel_offset` at +-10 mV) to within 0.01 uV, and the output
+steps to within 2 uV, so neither search disturbs the other. The gain imbalance is
 small because the bias is shared, and the phase imbalance comes from what
 each channel owns, first the filter resistors. R_P is therefore drawn 5.73 um
 wide and R_FB, R2 and R_Q 2.85 um wide, which took one channel's spread of
@@ -182,21 +182,35 @@ imbalance (`doc/datasheet.rst`).
 
 ## Drawn leaves
 
-Five leaves are drawn, each by a short Magic script in `layout/` from the
-kit's device generators, with the painting helpers of `layout/paint.tcl`, and
-make writes their GDS into `build/layout/`. Each passes Magic's and KLayout's
-DRC with no error and matches its schematic in LVS in its own configuration,
-whose row runs a bench of that block alone on its extracted netlist at the
-three corners. Sizes are the scripts' bounding boxes, areas signoff's
-`CELL.area_um2`, and devices the transistors of the extraction, dummies
-included.
+Every leaf is drawn, each by a short Magic script in `layout/` from the kit's
+device generators, with the painting helpers of `layout/paint.tcl`, and make
+writes their GDS into `build/layout/`. Each passes Magic's and KLayout's DRC
+with no error and matches its schematic in LVS in its own configuration,
+whose rows run a bench of that block alone on its extracted netlist at the
+three corners. Sizes are the scripts' bounding boxes and areas signoff's
+`CELL.area_um2`. Devices count the extraction's transistors, resistor
+segments and MIM units, dummies included. The figures come from the same
+clean-clone run as the tables above.
 
 | Leaf | Size, um | Area, um2 | Devices | Configuration and row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| a1_core | 169.4 x 124.4 | 21150 | 468 | `a1_core`: Gm steps 30 to 18 / 18 to 6 dB | 12.00 / 12.00 dB | 11.89 / 11.93 dB | 12.02 / 12.01 dB |
-| opamp_main, opamp_cmfb | 61.4 x 142.9, 50.4 x 43.4 | 8827, 2212 | 56, 12 | `opamp_fd`: gain-bandwidth with its biquad load | 101 MHz | 85 MHz | 116 MHz |
-| comparator | 23.6 x 48.2 | 1156 | 33 | `comparator`: wrong decisions at +-100 uV, +-1 mV, +-0.5 V | 0 | 0 | 0 |
-| trim_dac | 198.4 x 52.7 | 10518 | 241 | `trim_dac`: step between codes 63 and 64 | 2.00 units | 2.00 units | 2.00 units |
+| lofcal_bias | 102.0 x 132.0 | 13464 | 103 MOS, 34 R | `lofcal_bias`: gm*R_B of the A1 unit | 1.300 | 1.276 | 1.293 |
+| rc_pole | 223.4 x 60.4 | 13488 | 6 R, 12 C | `rc_pole`: pole frequency with the A1 core's gates at 30 dB | 1.97 MHz | 1.63 MHz | 2.45 MHz |
+| a1_core | 169.4 x 124.4 | 21150 | 468 MOS, 19 R | `a1_core`: Gm steps 30 to 18 / 18 to 6 dB | 12.00 / 12.00 dB | 11.88 / 11.93 dB | 12.02 / 12.02 dB |
+| a1_switch_drive | 234.3 x 91.4 | 21415 | 120 MOS, 24 R, 4 C | `a1_switch_drive`: dead time, select falling / series switch 90 % on | 32.7 ns / 1.53 us | 31.1 ns / 1.81 us | 564 ns / 1.31 us |
+| a1_sink, a1_cmfb | 22.4 x 27.4, 45.9 x 67.1 | 614, 3080 | 6 MOS, 19 MOS | `a1_load`: A1's output common mode above vcm, with the core and the bias | 63.9 mV | 48.3 mV | 87.6 mV |
+| trim_dac | 198.4 x 52.7 | 10518 | 241 MOS | `trim_dac`: step between codes 63 and 64 | 2.00 units | 2.00 units | 2.00 units |
+| opamp_main, opamp_cmfb | 61.4 x 142.9, 50.4 x 43.4 | 8827, 2212 | 56 MOS, 2 R, 2 C; 12 MOS, 10 R | `opamp_fd`: gain-bandwidth with its biquad load | 101 MHz | 84 MHz | 116 MHz |
+| tow_thomas_rc | 178.3 x 112.2 | 20002 | 14 R, 16 C | `tow_thomas_rc`: biquad f0 / Q with both op-amps | 1.83 MHz / 1.09 | 1.49 MHz / 1.08 | 2.32 MHz / 1.10 |
+| comparator | 23.6 x 48.2 | 1156 | 33 MOS | `comparator`: wrong decisions at +-100 uV, +-1 mV, +-0.5 V | 0 | 0 | 0 |
+
+One channel's leaves, with two op-amps, cover 0.127 mm2. The five leaves
+drawn last have their pins on metal3 at the edge that faces their neighbour in
+the plan's floorplan (signal left to right, p above and n below the centre
+line, the switch drive above the core, the bias below the path), so that the
+channel macro can join them with straight tracks. The first five keep their
+pins on inner buses until the macro fixes their orientation
+(`signoff/pending`).
 
 The A1 core holds, from bottom to top, the R_D array (19 segments of one
 unit, R_D1 and R_D3 interleaved about the middle segment between two
@@ -238,27 +252,57 @@ them.
 
 ![trim_dac layout](doc/trim_dac_layout.png)
 
+lofcal_bias holds, from bottom to top, R_B as four strings of eight segments
+between two dummies, the nMOS mirror interdigitated with the seven 10 uA
+sinks in two rows (D A B s s s s B A D over D B A s s s A B D), the start-up
+and power-down devices, the beta multiplier's 20 units in two rows of three
+n-well islands each (K units B B B B, diode units A A, K units B B B B, both
+centroids on the centre line) with a cascode island at one end of each row,
+and the tail reference beside the DAC sources. The I channel's bias lines
+and en leave on the top edge and the Q channel's on the bottom edge, with
+vbp on both.
+
+rc_pole draws R_P as two segments a side (x A B B A x) beside C_P, which is
+two antiparallel halves of six MIM units each, the top plate on outp in one
+half and on outn in the other, so that the bottom plates load both sides
+alike (90.6 and 89.4 fF). tow_thomas_rc draws R_FB, R2 and R_Q as two
+segments a side, each pair ABBA between two dummies, and C1 and C2 as four
+units a side in two columns, p and n common-centroid, with the top plate on
+the summing node and no supply metal above. The switch drive mirrors the 12
+pair's driver into the 3 pair's, with the ramp capacitors beside the series
+gate buses that run down to the core. a1_sink's two sinks are D A B B A D
+with every source on the same side, and a1_cmfb's sense and reference devices
+A B B A in one well on their tail.
+
+![lofcal_bias layout](doc/lofcal_bias_layout.png)
+
+![rc_pole layout](doc/rc_pole_layout.png) ![tow_thomas_rc layout](doc/tow_thomas_rc_layout.png)
+
+![a1_switch_drive layout](doc/a1_switch_drive_layout.png)
+
+![a1_sink layout](doc/a1_sink_layout.png) ![a1_cmfb layout](doc/a1_cmfb_layout.png)
+
 Each script states its finger budget, because every channel deck simulates
 every extraction and ngspice's set-up grows faster than the device count.
-The channel run at tt took 94 s by ngspice's own count with the core alone
-extracted and 129 s with all five leaves (`doc/design_notes.rst`).
+The channel run at tt took 168 s of CPU with five leaves extracted and 181 s
+with all ten, run side by side (`doc/design_notes.rst`, "Channel run time
+with ten extractions").
 
 ## Crossed corners
 
 `make crossings` runs each block's shortest bench once at the crossings that
-the specification's ranges allow, outside CI. Its figures, from a run with the
-A1 core alone extracted, are in `doc/design_notes.rst`: every specification
+the specification's ranges allow, outside CI. Its figures, from a run with all
+ten leaves extracted, are in `doc/design_notes.rst`: every specification
 row that these short benches measure held at all four crossings (the
 channel's transient benches were not run there). The two crossings that came
 closest are kept as rows in `signoff/lofcal_crossings.toml`, which CI runs
-with all five leaves extracted. There the gain steps read 12.23 and 12.11 dB
-at ff_cold_1v98_rchigh and 12.01 and 12.00 dB at ss_cold_1v98_rclow, the
-attenuation at 5 MHz is 17.0 dB at ss_cold_1v98_rclow, and the crossovers
-over f_rc are 39.5 to 60.3. One own row is still missed and stands in
-`signoff/pending`: gm*R_B reads 1.377 at ff_cold_1v98_rchigh against the
-plan's budget of at most 1.365. Three recorded attempts, each a file in
-`doc/attempts/` that its `out_of_reach` list names, did not close it, so
-that configuration ends in `SIGNOFF OPEN`.
+with all ten leaves extracted. There the gain steps read 12.22 and 12.11 dB
+at ff_cold_1v98_rchigh and 12.02 and 12.01 dB at ss_cold_1v98_rclow, and the
+attenuation at 5 MHz is 17.4 dB at ss_cold_1v98_rclow. One own row is still
+missed and stands in `signoff/pending`: gm*R_B reads 1.372 at
+ff_cold_1v98_rchigh against the plan's budget of at most 1.365. Four
+recorded attempts, each a file in `doc/attempts/` that its `out_of_reach`
+list names, did not close it, so that configuration ends in `SIGNOFF OPEN`.
 
 ## Use
 
@@ -267,7 +311,7 @@ Two commands do everything, set-up included:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic for d_cosim, runs the whole channel at tt (calibration, then 30, 18, 6, 18, 30 dB), prints its figures and writes a waveform plot to `build/channel_tt.png`. `make sim CORNER=ss_cold` runs another corner. |
-| `make test` | builds everything from source (the logic for d_cosim and the five leaves' GDS), runs the tests of our own measurement code and bench copies, then `signoff run` on each configuration in `signoff/` side by side (`lofcal_baseband`, `lofcal_iq`, `a1_core`, `opamp_fd`, `trim_dac`, `comparator`, `lofcal_crossings`), prints each run's output in that order, and prints `signoff/pending`. |
+| `make test` | builds everything from source (the logic for d_cosim and the ten leaves' GDS), runs the tests of our own measurement code and bench copies, then `signoff run` on each configuration in `signoff/` side by side (`lofcal_baseband`, `lofcal_iq`, `a1_core`, `opamp_fd`, `trim_dac`, `comparator`, `lofcal_bias`, `a1_load`, `a1_switch_drive`, `rc_pole`, `tow_thomas_rc`, `lofcal_crossings`), prints each run's output in that order, and prints `signoff/pending`. |
 
 `make flow` runs the OpenROAD flow on lofcal_ctrl alone into `build/flow`,
 `make flow-iq` the same on the pair's controller lofcal_iq_ctrl into
@@ -289,7 +333,7 @@ failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | leaves rc_pole, lofcal_bias, a1_core, a1_switch_drive, a1_sink, a1_cmfb, trim_dac, opamp_main, opamp_cmfb, comparator; levels opamp_fd, a1_load, tow_thomas, lofcal_path (one channel's signal path), lofcal_channel (bias and one path) and lofcal_iq (bias and two paths), none of them with an ideal element |
+| `spice/` | leaves rc_pole, lofcal_bias, a1_core, a1_switch_drive, a1_sink, a1_cmfb, trim_dac, opamp_main, opamp_cmfb, tow_thomas_rc, comparator; levels opamp_fd, a1_load, tow_thomas (two op-amps and tow_thomas_rc), lofcal_path (one channel's signal path), lofcal_channel (bias and one path) and lofcal_iq (bias and two paths), none of them with an ideal element |
 | `rtl/` | lofcal_ctrl (one or two channels), the pair's top lofcal_iq_ctrl, a d_cosim wrapper of each, and the real-number models lofcal_channel_model and lofcal_iq_model |
 | `flow/` | the OpenROAD flow's shared settings, constraints, hooks and run script, with a configuration for lofcal_ctrl and one for lofcal_iq_ctrl (`flow/iq/`) |
 | `layout/` | one Magic script a drawn leaf, and the painting helpers they share |
