@@ -315,7 +315,7 @@ def summary(corner, benches):
                 by_gain.setdefault((bench, stem), {})[gains[0]] = value
             else:
                 other.append((bench, name, value))
-    lines = [f"Large-signal figures at {corner}, schematic with the five drawn leaves extracted", NOTE, "",
+    lines = [f"Large-signal figures at {corner}, every drawn leaf extracted", NOTE, "",
              "| Bench | Figure | " + " | ".join(f"{gain} dB" for gain in GAINS) + " |",
              "|---|---|" + "---|" * len(GAINS)]
     for (bench, stem), values in by_gain.items():

@@ -403,43 +403,42 @@ differential EMF, and dBV is 20 log10 of that peak.
      - ff_hot
    * - THD at 0.5 V peak differential output, 200 kHz
      - 0.083 / 0.169 / 0.347 %
-     - 0.147 / 0.310 / 0.679 %
-     - 0.067 / 0.123 / 0.318 %
+     - 0.146 / 0.306 / 0.668 %
+     - 0.067 / 0.124 / 0.317 %
    * - Output 1 dB compression, V peak differential
      - 0.99 / 0.98 / 0.96
-     - 1.76 / 1.54 / 0.91
+     - 1.76 / 1.55 / 0.92
      - 0.81 / 0.80 / 0.80
    * - Input 1 dB compression, dBV
      - -29.0 / -17.0 / -5.2
      - -23.8 / -13.0 / -5.6
-     - -30.7 / -18.7 / -6.7
+     - -30.6 / -18.6 / -6.7
    * - In-band IIP3, tones at 1 and 1.25 MHz, dBV
-     - -8.9 / 0.1 / 9.3
-     - -10.7 / -2.0 / 7.2
-     - -8.4 / 1.1 / 9.4
+     - -8.8 / 0.2 / 9.4
+     - -10.6 / -1.8 / 7.3
+     - -8.3 / 1.2 / 9.5
    * - Out-of-band IIP3, tones at 10 and 20.2 MHz, 30 dB only, dBV
-     - 14.5
-     - 14.7
-     - 13.5
+     - 15.1
+     - 15.2
+     - 14.1
    * - A 1 mV tone at 1 MHz under a 15 MHz blocker of 0.1 / 0.4 / 1 V, 30 dB only, dB
-     - -0.03 / -0.44 / -2.45
-     - -0.03 / -0.50 / -2.64
-     - -0.03 / -0.46 / -2.65
+     - -0.03 / -0.40 / -2.27
+     - -0.03 / -0.46 / -2.44
+     - -0.03 / -0.42 / -2.45
    * - Blocker that compresses that tone by 1 dB, 30 dB only
-     - 0.61 V (-4.3 dBV)
-     - 0.57 V (-4.9 dBV)
-     - 0.59 V (-4.6 dBV)
+     - 0.63 V (-4.0 dBV)
+     - 0.60 V (-4.4 dBV)
+     - 0.62 V (-4.2 dBV)
 
 At 30 dB the distortion comes from pair 12, the undegenerated pair, and the
 RC pole takes the out-of-band tones down before they reach it, which is why
-the out-of-band IIP3 lies some 23 dB above the in-band one. Compression of
+the out-of-band IIP3 lies some 24 dB above the in-band one. Compression of
 the output is set by op-amp 2 instead: one output reaches vss at the peak,
 and op-amp 2's CMFB does not hold the output common mode at that swing (0.42 V
 at tt, 0.38 V at ff_hot, 0.81 V at ss_cold), so the 1 dB point moves with it.
 A following ADC should expect the common mode to move once the output passes
-0.8 V peak differential. The selects are static in these runs, and the same
-runs on the hard-switching drive of the previous release gave the same
-figures within 0.005 dB.
+0.8 V peak differential. The selects are static in these runs, so the
+switch drive does not enter them.
 
 Power-up and enable
 -------------------
@@ -463,7 +462,7 @@ own DC offset, is amplified with the gain like the signal. The search also
 cancels it at 30 dB, but after a change to 18 or 6 dB the output moves by the
 gain difference times that offset. The ``channel`` bench with 1 mV applied at
 the input (``signoff sim signoff/lofcal_baseband.toml channel --corner tt --at
-vos=0.001 --samples 0``, extracted leaves) shows a step of 27.4 mV at the
+vos=0.001 --samples 0``, extracted leaves) shows a step of 27.5 mV at the
 gain changes, against 1.49 mV with zero input. That offset must be removed ahead of the
 channel, or tracked by the receiver.
 

@@ -775,8 +775,7 @@ Large-signal figures
 ``make large-signal`` runs the five benches of ``benches/large_signal.toml``
 at one corner (``CORNER=tt`` unless given), three at a time, and prints one
 table. It is not part of CI and holds no row. Every bench simulates the
-channel with the five drawn leaves extracted (A1 core, both op-amps,
-comparator and trim DAC) and the rest as schematics, driven through the 200
+channel with every leaf extracted, driven through the 200
 Ohm a side source of ``benches/source.sp`` with 1 pF on each output. The
 selects are static sources that the decks switch with ``alter``, and the DAC
 stays at code 64 without a calibration, which leaves -8.4 mV at the output
@@ -835,11 +834,12 @@ Results
 
 Every figure below comes from ``make large-signal CORNER=<corner>``, that is
 ``signoff sim benches/large_signal.toml <bench> --corner <corner> --samples
-0`` for each bench, on the design with the soft switch drive, with the five
-drawn leaves extracted. The selects are static in these benches, so the
-switching itself does not enter them. Run at tt and ss_cold on the design
-just before the soft drive came in, every figure agreed with these within
-0.005 dB, so none of them improves or worsens with it.
+0`` for each bench, on the design with every leaf extracted. The selects are
+static in these benches, so the switching itself does not enter them. With
+five leaves extracted the same benches gave the same THD, 1 dB points and
+in-band IIP3 within 0.2 dB, while the out-of-band IIP3 rose by 0.5 to 0.6 dB
+and the blocker that takes 1 dB off the small tone by 0.3 to 0.5 dB, because
+the drawn C_P puts the RC pole 4 % lower.
 
 .. list-table::
    :header-rows: 1
@@ -850,40 +850,40 @@ just before the soft drive came in, every figure agreed with these within
      - ff_hot
    * - THD at 0.5 V peak output, 200 kHz, 30 / 18 / 6 dB
      - 0.083 / 0.169 / 0.347 %
-     - 0.147 / 0.310 / 0.679 %
-     - 0.067 / 0.123 / 0.318 %
+     - 0.146 / 0.306 / 0.668 %
+     - 0.067 / 0.124 / 0.317 %
    * - Output 1 dB point, V peak, 30 / 18 / 6 dB
      - 0.99 / 0.98 / 0.96
-     - 1.76 / 1.54 / 0.91
+     - 1.76 / 1.55 / 0.92
      - 0.81 / 0.80 / 0.80
    * - Input 1 dB point, dBV, 30 / 18 / 6 dB
      - -29.0 / -17.0 / -5.2
      - -23.8 / -13.0 / -5.6
-     - -30.7 / -18.7 / -6.7
+     - -30.6 / -18.6 / -6.7
    * - In-band IIP3 (1 and 1.25 MHz), dBV, 30 / 18 / 6 dB
-     - -8.9 / 0.1 / 9.3
-     - -10.7 / -2.0 / 7.2
-     - -8.4 / 1.1 / 9.4
+     - -8.8 / 0.2 / 9.4
+     - -10.6 / -1.8 / 7.3
+     - -8.3 / 1.2 / 9.5
    * - IM3 growth over the levels, dB per dB, 30 / 18 / 6 dB
      - 3.00 / 3.00 / 3.04
      - 3.00 / 3.01 / 3.06
      - 3.16 / 3.09 / 3.07
    * - Out-of-band IIP3 (10 and 20.2 MHz), dBV, 30 dB
-     - 14.5 (5.33 V)
-     - 14.7 (5.41 V)
-     - 13.5 (4.74 V)
+     - 15.1 (5.69 V)
+     - 15.2 (5.79 V)
+     - 14.1 (5.06 V)
    * - IM3 growth out of band, dB per dB
      - 2.95
-     - 2.93
+     - 2.94
      - 2.96
    * - Small tone's change with a 0.1 / 0.4 / 1 V blocker, dB
-     - -0.03 / -0.44 / -2.45
-     - -0.03 / -0.50 / -2.64
-     - -0.03 / -0.46 / -2.65
+     - -0.03 / -0.40 / -2.27
+     - -0.03 / -0.46 / -2.44
+     - -0.03 / -0.42 / -2.45
    * - Blocker that takes 1 dB off the small tone, dBV
-     - -4.3 (0.61 V)
-     - -4.9 (0.57 V)
-     - -4.6 (0.59 V)
+     - -4.0 (0.63 V)
+     - -4.4 (0.60 V)
+     - -4.2 (0.62 V)
 
 In one run at tt the five benches took 61 s (``thd``), 275 s
 (``compression``), 153 s (``iip3``), 251 s (``iip3_oob``) and 299 s
@@ -896,10 +896,10 @@ undegenerated pair 12 carries three quarters of the Gm. The in-band IIP3 at
 tt gives a cubic term of about 13 per V squared (against the linear term) at
 A1's differential input, behind the RC pole, and that term predicts the
 other 30 dB figures: HD3 of 0.083 % at 16 mV and 200 kHz (0.083 %
-simulated), an out-of-band IIP3 23.7 dB above the in-band one because the
-pole takes 14.5 and 20.5 dB off the tones at 10 and 20.2 MHz (23.4 dB
-simulated), and a 1 dB blocker of 0.59 V at 15 MHz, where the pole takes 18
-dB (0.61 V simulated). At 18 and 6 dB the degenerated pairs 3 and 1 carry
+simulated), an out-of-band IIP3 some 24 dB above the in-band one because the
+pole takes about 14.5 and 20.5 dB off the tones at 10 and 20.2 MHz (23.9 dB
+simulated), and a 1 dB blocker near 0.6 V at 15 MHz, where the pole takes
+18 dB (0.63 V simulated). At 18 and 6 dB the degenerated pairs 3 and 1 carry
 the signal with larger inputs, so the input-referred IIP3 rises by only 9 dB
 for each 12 dB of gain.
 

@@ -285,7 +285,8 @@ the start-up, settling, timing and sequence cases through with numbers.
        full-scale output to within one unit, so a bias start-up that used
        the locked 5 us would leave the MSB decision several units off.
      - moderate
-     - Start-up after enable is held to 2.5 us (0.12 us at worst today).
+     - Start-up after enable is held to 2.5 us (0.36 us at worst with the
+       drawn bias four units wide).
      - Own row ``startup_enable_search`` at every corner.
 
 
