@@ -1295,6 +1295,51 @@ Channel run time with ten extractions
    settling: the DC gain then read 30.942 against 31.019, so the runs keep
    their length.
 
+CI time with ten extractions
+   Two clean clones, one of the last landing's commit and one of this
+   design, each ran ``.ci/run`` with an empty HOME on this machine within the
+   same hour, one after the other and alone. Both ended with every
+   configuration in SIGNOFF PASS but lofcal_crossings, OPEN on its recorded
+   row. Run times are each run folder's first to last file, summed by
+   configuration.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration
+        - Five leaves extracted, s
+        - Ten leaves extracted, s
+      * - lofcal_baseband
+        - 7755
+        - 8603
+      * - lofcal_iq
+        - 3594
+        - 3898
+      * - lofcal_crossings
+        - 268
+        - 320
+      * - a1_core, opamp_fd, trim_dac, comparator
+        - 41
+        - 66
+      * - lofcal_bias, a1_load, a1_switch_drive, rc_pole, tow_thomas_rc
+        -
+        - 93
+      * - All
+        - 11659
+        - 12978
+      * - ``.ci/run``, wall
+        - 1059 (17 min 39 s)
+        - 1178 (19 min 38 s)
+
+   The ten extractions cost 11 % in both. The ``channel`` bench grew from
+   4419 to 4851 s, and the faults of lofcal_baseband took 168 s after its
+   rows, the last 53 s with the third corner of ``fault_ramp_lost`` alone.
+   The last landing's commit took 1693 to 1828 s on this machine in its own
+   session, so the machine now runs 1.6 to 1.7 times faster. On a machine as
+   slow as that one, this design would take about 32 minutes. The fingers
+   and dummies of the first five leaves (the A1 core's 468 transistors, the
+   DAC's ring of dummies) are what is left to trim if that happens.
+
 Open points
 -----------
 
@@ -1316,6 +1361,11 @@ drawn drive keeps some 11 fF on each, which holds the rising dead time at
 at the gain changes the largest at ss_cold (3.25 mV). A stronger detector
 pMOS would cut the sensitivity but moves the detector's level, and that has
 not been tried.
+
+CI takes 19 min 38 s on this machine with every leaf extracted, 11 % more
+than the same benches with five. The machine ran 1.6 to 1.7 times faster than
+in the last landing's session, so on a machine as slow as that one CI would
+take about 32 minutes (section "CI time with ten extractions").
 
 The own-well islands of pairs 3 and 1 have no dummy devices at their ends,
 while pair 12's rows, the tails and the resistor array do. The plan asks for

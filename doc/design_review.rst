@@ -452,8 +452,10 @@ built yet and stand in ``signoff/pending``.
      - Every transient deck whose figures equal the default solver's uses
        KLU, ``.noise`` keeps the default solver, and each configuration's
        CPU-seconds and the clean-clone CI time are recorded at each landing.
-     - The CI time of each landing on a clean clone (design notes, "Channel
-       run time with ten extractions" and "CI time with ten extractions").
+     - The CI time of each landing on a clean clone: with the ten leaves
+       extracted 1178 s against 1059 s for the last landing's commit on the
+       same machine, 11 % more (design notes, "Channel run time with ten
+       extractions" and "CI time with ten extractions").
    * - R31
      - K = 8 in the bias leaves 0.63 to 0.77 of the gain spread rather than
        half, and moves gm*R_B out of its row.
