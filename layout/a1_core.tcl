@@ -38,12 +38,7 @@ rect li -0.405 2.535 0.405 2.705
 set dev(a1_switch) [list 2 0.48 2.505 2.735 0.385]
 
 # one R_D segment, 1.41 um wide, l = 3.6 um; its end pads are metal1
-load a1_rseg -silent
-box values 0 0 0 0
-set p [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set p l 3.6
-dict set p guard 0
-sky130::sky130_fd_pr__res_high_po_1p41_draw $p
+poly_res a1_rseg 1p41 3.6
 
 load a1_core -silent
 box values 0 0 0 0
@@ -259,8 +254,7 @@ for {set i 0} {$i <= 18} {incr i} {
 }
 # join the end pads (top 1, bottom 0) of neighbouring positions a and b
 proc padjoin {a b top} {
-    set y0 [expr {$top ? $::yr + 1.745 : $::yr - 3.85}]
-    rect m1 [expr {[rx $a] + 0.6}] $y0 [expr {[rx $b] - 0.6}] [expr {$y0 + 2.105}]
+    rseg_join [rx $a] [rx $b] $::yr $top
 }
 proc chain {name positions first last jumpers} {
     set top 0

@@ -62,24 +62,12 @@ rect m1 -2.55 -2.89 -1.85 -2.66
 rect m1 -2.55 2.66 -1.85 2.89
 
 # resistor segments, 0.35 um wide
-foreach {name length} {sd_r200 200 sd_r150 150} {
-    load $name -silent
-    box values 0 0 0 0
-    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-    dict set p l $length
-    dict set p guard 0
-    sky130::sky130_fd_pr__res_high_po_0p35_draw $p
-}
+poly_res sd_r200 0p35 200
+poly_res sd_r150 0p35 150
 
 # ramp capacitor (1 pF) and shunt capacitor (0.2 pF)
-foreach {name side} {sd_cramp 22 sd_cshu 10} {
-    load $name -silent
-    box values 0 0 0 0
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w $side
-    dict set p l $side
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-}
+mim_cap sd_cramp 22
+mim_cap sd_cshu 10
 
 load a1_switch_drive -silent
 box values 0 0 0 0

@@ -46,12 +46,7 @@ small bias_pull nfet_01v8 0.5 20
 small bias_push pfet_01v8 1 1
 
 # one R_B segment, 1.41 um wide, l = 3.6 um; its end pads are metal1
-load bias_rseg -silent
-box values 0 0 0 0
-set p [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set p l 3.6
-dict set p guard 0
-sky130::sky130_fd_pr__res_high_po_1p41_draw $p
+poly_res bias_rseg 1p41 3.6
 
 load lofcal_bias -silent
 box values 0 0 0 0
@@ -233,8 +228,7 @@ for {set i 0} {$i <= 33} {incr i} {
     getcell bias_rseg child 0 0 parent [um [rx $i]] [um $yr]
 }
 proc padjoin {a b top} {
-    set y0 [expr {$top ? $::yr + 1.745 : $::yr - 3.85}]
-    rect m1 [expr {[rx $a] + 0.6}] $y0 [expr {[rx $b] - 0.6}] [expr {$y0 + 2.105}]
+    rseg_join [rx $a] [rx $b] $::yr $top
 }
 foreach first {1 9 17 25} {
     via1 vdd [rx $first] $b1

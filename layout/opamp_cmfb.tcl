@@ -15,12 +15,7 @@ set half(oc_diode) 2.7
 
 # one segment of xrca or xrcb: a quarter of 141.5 um
 set lseg 35.375
-load oc_rseg -silent
-box values 0 0 0 0
-set p [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set p l $lseg
-dict set p guard 0
-sky130::sky130_fd_pr__res_high_po_1p41_draw $p
+poly_res oc_rseg 1p41 $lseg
 
 load opamp_cmfb -silent
 box values 0 0 0 0

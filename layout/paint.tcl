@@ -77,6 +77,34 @@ proc mos {name model w l nf params barlo barhi barhw} {
     set ::dev($name) [list $nf [expr {$l + 0.29}] $barlo $barhi $barhw]
 }
 
+# A p+ poly resistor cell of one of the kit's widths (0p35, 0p69, 1p41, 2p85,
+# 5p73) and length l, and a square MIM capacitor cell of side w, each drawn
+# once by the kit's generator at its origin
+proc poly_res {name width l} {
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__res_high_po_${width}_defaults]
+    dict set p l $l
+    dict set p guard 0
+    sky130::sky130_fd_pr__res_high_po_${width}_draw $p
+}
+
+proc mim_cap {name w} {
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $w
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+}
+
+# The metal1 join of the top (top 1) or bottom end pads of two neighbouring
+# 1.41 x 3.6 um poly segments (the R_D unit) centred at height yc, at xa < xb
+proc rseg_join {xa xb yc top} {
+    set y0 [expr {$top ? $yc + 1.745 : $yc - 3.85}]
+    rect m1 [expr {$xa + 0.6}] $y0 [expr {$xb - 0.6}] [expr {$y0 + 2.105}]
+}
+
 proc via3 {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]

@@ -12,21 +12,11 @@ source [file join [file dirname [info script]] paint.tcl]
 
 # R_P segment: half of a side, 5.73 um wide
 set lseg 14.565
-load rp_seg -silent
-box values 0 0 0 0
-set p [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
-dict set p l $lseg
-dict set p guard 0
-sky130::sky130_fd_pr__res_high_po_5p73_draw $p
+poly_res rp_seg 5p73 $lseg
 
 # C_P unit: a sixth of a half
 set wcap 27.49
-load cp_unit -silent
-box values 0 0 0 0
-set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set p w $wcap
-dict set p l $wcap
-sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+mim_cap cp_unit $wcap
 
 load rc_pole -silent
 box values 0 0 0 0

@@ -12,21 +12,11 @@ source [file join [file dirname [info script]] paint.tcl]
 
 # resistor segment: half of R_FB, R2 or R_Q
 set lseg 85.67
-load tt_rseg -silent
-box values 0 0 0 0
-set p [sky130::sky130_fd_pr__res_high_po_2p85_defaults]
-dict set p l $lseg
-dict set p guard 0
-sky130::sky130_fd_pr__res_high_po_2p85_draw $p
+poly_res tt_rseg 2p85 $lseg
 
 # C1 and C2 unit, trimmed for the fringe that the extraction adds
 set wcap 22.325
-load tt_cunit -silent
-box values 0 0 0 0
-set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set p w $wcap
-dict set p l $wcap
-sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+mim_cap tt_cunit $wcap
 
 load tow_thomas_rc -silent
 box values 0 0 0 0
