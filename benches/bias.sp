@@ -15,14 +15,8 @@ xunit du g su su sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2.
 vg g 0 0.5
 vdu du 0 0.5
 * R_B replica: one of the bias's four strings, each carrying one diode unit's current for four K units
-xr0 rt r1 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr1 r1 r2 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr2 r2 r3 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr3 r3 r4 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr4 r4 r5 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr5 r5 r6 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr6 r6 r7 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr7 r7 rb 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+.include rb_string.sp
+xrb rt rb 0 rb_string
 vrt rt 0 0.1
 vrb rb 0 0
 

@@ -9,14 +9,8 @@ ven en 0 pwl(0 0 1u 0 2u {vdd} 20u {vdd} 20.002u 0 30u 0 30.002u {vdd})
 
 * One string of R_B at this corner. Each of the bias's four strings carries one unit's
 * current, read from the drop across them, which needs no device name inside the leaf.
-xr0 rt r1 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr1 r1 r2 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr2 r2 r3 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr3 r3 r4 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr4 r4 r5 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr5 r5 r6 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr6 r6 r7 0 sky130_fd_pr__res_high_po_1p41 l=3.6
-xr7 r7 rb 0 sky130_fd_pr__res_high_po_1p41 l=3.6
+.include rb_string.sp
+xrb rt rb 0 rb_string
 vrt rt 0 0.1
 vrb rb 0 0
 
