@@ -1340,6 +1340,18 @@ CI time with ten extractions
    and dummies of the first five leaves (the A1 core's 468 transistors, the
    DAC's ring of dummies) are what is left to trim if that happens.
 
+   The landing commit differs from the one timed above only in layout
+   scripts that now share their resistor, capacitor and pad-join helpers
+   (every GDS the same shape for shape) and in one R_B string that the
+   ``bias`` and ``startup`` benches share, and every figure of its run is the
+   same. Its clean-clone ``.ci/run``, later the same evening, took 1358 s
+   (22 min 38 s), with run times of 10125 s for lofcal_baseband, 4184 s for
+   lofcal_iq, 301 s for lofcal_crossings, 35 s for a1_switch_drive, 21 s for
+   comparator, 13 s for tow_thomas_rc, 11 s for a1_core, 8 s for trim_dac,
+   7 s each for a1_load and rc_pole, and 5 s each for opamp_fd and
+   lofcal_bias, 14724 s in all. The same work thus took 15 % longer an hour
+   later on the same machine.
+
 Open points
 -----------
 
@@ -1362,8 +1374,8 @@ at the gain changes the largest at ss_cold (3.25 mV). A stronger detector
 pMOS would cut the sensitivity but moves the detector's level, and that has
 not been tried.
 
-CI takes 19 min 38 s on this machine with every leaf extracted, 11 % more
-than the same benches with five. The machine ran 1.6 to 1.7 times faster than
+CI takes 19 min 38 s to 22 min 38 s on this machine with every leaf
+extracted, 11 % more than the same benches with five in the same hour. The machine ran 1.6 to 1.7 times faster than
 in the last landing's session, so on a machine as slow as that one CI would
 take about 32 minutes (section "CI time with ten extractions").
 
