@@ -6,11 +6,13 @@ gain changes with a 15 MHz blocker at the input, each beside a twin run without 
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vcm vcm 0 0.5
+* vcm from a reference buffer of 100 Ohm
+vcm vcm_ref 0 0.5
+rvcm vcm_ref vcm 100
 
 * 100 mV peak differential through 200 Ohm a side
 vd vd 0 sin(0 0.1 15meg)
-xsource vd vcm inp inn source
+xsource vd vcm_ref inp inn source
 
 * 30 dB, then 18 dB from 0.6 us and 30 dB again from 2.2 us
 vsel12 sel12 0 pulse({vdd} 0 0.6u 2n 2n 1.6u 1)

@@ -7,12 +7,14 @@
 .options reltol=1e-4 klu itl1=500
 
 vdd vdd 0 {vdd}
-vcm vcm 0 0.5
+* vcm from a reference buffer of 100 Ohm
+vcm vcm_ref 0 0.5
+rvcm vcm_ref vcm 100
 
 * input offsets, then a 1 mV gain test step into both channels at the end of the run
 vd vd 0 pwl(0 0 {ttest} 0 {ttest+10n} 1m)
-xsource_i vd vcm inp_i inn_i source vos={vos_i}
-xsource_q vd vcm inp_q inn_q source vos={vos_q}
+xsource_i vd vcm_ref inp_i inn_i source vos={vos_i}
+xsource_q vd vcm_ref inp_q inn_q source vos={vos_q}
 
 xiq vdd 0 en vcm inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q sel12 sel3
 + di0 di1 di2 di3 di4 di5 di6 dq0 dq1 dq2 dq3 dq4 dq5 dq6 cal cmp_clk cmp_q_i cmp_q_q lofcal_iq

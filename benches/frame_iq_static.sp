@@ -2,10 +2,12 @@
 .include source.sp
 .include static_levels.sp
 
-vcm vcm 0 0.5
+* vcm from a reference buffer of 100 Ohm
+vcm vcm_ref 0 0.5
+rvcm vcm_ref vcm 100
 vd vd 0 dc 0 ac 1
-xsource_i vd vcm inp_i inn_i source
-xsource_q vd vcm inp_q inn_q source
+xsource_i vd vcm_ref inp_i inn_i source
+xsource_q vd vcm_ref inp_q inn_q source
 
 xiq vdd 0 en vcm inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q sel12 sel3
 + d0 d1 d2 d3 d4 d5 d6 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q_i cmp_q_q lofcal_iq

@@ -7,11 +7,13 @@
 .options reltol=1e-4 klu
 
 vdd vdd 0 {vdd}
-vcm vcm 0 0.5
+* vcm from a reference buffer of 100 Ohm
+vcm vcm_ref 0 0.5
+rvcm vcm_ref vcm 100
 
 * input offset vos, then a 1 mV gain test step at the end of the run
 vd vd 0 pwl(0 0 {ttest} 0 {ttest+10n} 1m)
-xsource vd vcm inp inn source vos={vos}
+xsource vd vcm_ref inp inn source vos={vos}
 
 xchan vdd 0 en inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q lofcal_channel
 clp outp 0 1p

@@ -3,9 +3,11 @@
 .include static_levels.sp
 .param vos=0
 
-vcm vcm 0 0.5
+* vcm from a reference buffer of 100 Ohm
+vcm vcm_ref 0 0.5
+rvcm vcm_ref vcm 100
 vd vd 0 dc 0 ac 1
-xsource vd vcm inp inn source vos={vos}
+xsource vd vcm_ref inp inn source vos={vos}
 
 xchan vdd 0 en inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q lofcal_channel
 clp outp 0 1p

@@ -4,8 +4,10 @@
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vcm vcm 0 0.5
-xsource vd vcm inp inn source
+* vcm from a reference buffer of 100 Ohm
+vcm vcm_ref 0 0.5
+rvcm vcm_ref vcm 100
+xsource vd vcm_ref inp inn source
 
 xchan vdd 0 en inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q lofcal_channel
 clp outp 0 1p
