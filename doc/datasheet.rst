@@ -48,7 +48,11 @@ Pins
      - analog in
      - Common-mode reference, 0.5 V. It sets every common mode in the channel
        and feeds only gates and the A1 input switches, so it carries no DC
-       current.
+       current. Drive it from a reference of at most 100 Ohm, such as a
+       buffer, because every gain change draws a charge pulse from vcm. A
+       divider of some kilo-ohms without a bypass capacitor can take the
+       output step at a gain change past its limit at ss_cold. The channel's
+       figures assume a source of 100 Ohm.
    * - outp, outn
      - analog out
      - Differential output at common mode vcm, for 1 pF a side (the ADC) plus
@@ -118,13 +122,14 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run signoff/lofcal_baseband.toml`` on
-this release, bench by bench, unless a row names another run. Source says what
-was simulated: "extracted leaves" means the extracted layouts of all ten
-leaves (lofcal_bias, rc_pole, the A1 core, a1_switch_drive, a1_sink,
-a1_cmfb, the trim DAC, both op-amp leaves, tow_thomas_rc and the
-comparator), "schematic" a block's schematic alone, and "model" the
-real-number model. Min and Max are over the three corners, and the
-mismatch column gives the range of the 20 samples.
+this release, bench by bench, unless a row names another run. The channel
+benches drive the input through 200 Ohm a side and vcm through 100 Ohm, and
+load each output with 1 pF. Source says what was simulated: "extracted
+leaves" means the extracted layouts of all ten leaves (lofcal_bias, rc_pole,
+the A1 core, a1_switch_drive, a1_sink, a1_cmfb, the trim DAC, both op-amp
+leaves, tow_thomas_rc and the comparator), "schematic" a block's schematic
+alone, and "model" the real-number model. Min and Max are over the three
+corners, and the mismatch column gives the range of the 20 samples.
 
 .. list-table::
    :header-rows: 1
@@ -154,18 +159,20 @@ mismatch column gives the range of the 20 samples.
      - +-1000 uV
      - channel_offset
      - extracted leaves
-   * - Output step at a gain change, zero input, after trim
+   * - Output step at a change between adjacent gains (30, 18, 6, 18, 30 dB),
+       zero input, after trim
      - 0.80 mV
-     - 1.49 mV
-     - 3.25 mV
-     - 1.02 to 4.37 mV
+     - 1.50 mV
+     - 3.27 mV
+     - 0.99 to 4.40 mV
      - 10 mV max
      - channel
      - extracted leaves
-   * - Output step at a gain change with a 15 MHz blocker of 100 mV peak differential
-     - 1.11 mV
-     - 1.11 mV
-     - 2.06 mV
+   * - Output step at 30 to 18 and 18 to 30 dB with a 15 MHz blocker of 100 mV
+       peak differential
+     - 1.09 mV
+     - 1.09 mV
+     - 2.09 mV
      -
      - 10 mV max (own row)
      - channel_blocker
@@ -316,6 +323,10 @@ when two successive samples agree. A change of both bits, from 18 to 6 dB or
 back, therefore never passes through 30 dB. A gain other than 30 dB requested
 before or during calibration is applied one clock cycle after done.
 
+A direct change between 30 and 6 dB, in either direction, switches both
+pairs on one clock edge and gives a larger step than the output-step figures,
+which cover only changes between adjacent gains.
+
 Gain changes with a blocker
 ---------------------------
 
@@ -352,14 +363,14 @@ a pair are never on together (own rows ``switch_dead_time_rise`` and
      - switch_drive
      - extracted drive
    * - Output step, 30 to 18 dB, 15 MHz blocker of 100 mV peak differential
-     - 0.40 mV
-     - 0.79 mV
-     - 0.62 mV
+     - 0.41 mV
+     - 0.78 mV
+     - 0.60 mV
      - channel_blocker
      - extracted leaves
    * - Output step, 18 to 30 dB, same blocker
-     - 1.11 mV
-     - 2.06 mV
+     - 1.09 mV
+     - 2.09 mV
      - 1.82 mV
      - channel_blocker
      - extracted leaves
@@ -375,7 +386,7 @@ at 64. Each run with the gain changes has a twin with the gain held at 30 dB
 and the same blocker, and the step is their difference averaged over one
 period of the blocker, as a decimation filter after the ADC would see it. The
 average is needed because the blocker's feed-through differs between the two
-gains (its plain difference peaks at 4.5 to 9.3 mV over the corners). Own row
+gains (its plain difference peaks at 4.6 to 9.3 mV over the corners). Own row
 ``output_step_blocker`` holds the step to the 10 mV of the zero-input limit
 at the three corners. With the first drive, whose switches turned in 0.2 ns,
 the same bench read 18.8 and 20.7 mV at tt.
@@ -390,7 +401,7 @@ Large-signal figures
 These figures come from ``make large-signal CORNER=<corner>`` (the benches of
 ``benches/large_signal.toml``, extracted leaves), outside CI and with no row.
 The channel runs on static selects with the code at 64, through the 200 Ohm a
-side source and into 1 pF a side. Input levels are the source's peak
+side source, with vcm through 100 Ohm, and into 1 pF a side. Input levels are the source's peak
 differential EMF, and dBV is 20 log10 of that peak.
 
 .. list-table::
@@ -412,7 +423,7 @@ differential EMF, and dBV is 20 log10 of that peak.
    * - Input 1 dB compression, dBV
      - -29.0 / -17.0 / -5.2
      - -23.8 / -13.0 / -5.6
-     - -30.6 / -18.6 / -6.7
+     - -30.6 / -18.7 / -6.7
    * - In-band IIP3, tones at 1 and 1.25 MHz, dBV
      - -8.8 / 0.2 / 9.4
      - -10.6 / -1.8 / 7.3
@@ -422,7 +433,7 @@ differential EMF, and dBV is 20 log10 of that peak.
      - 15.2
      - 14.1
    * - A 1 mV tone at 1 MHz under a 15 MHz blocker of 0.1 / 0.4 / 1 V, 30 dB only, dB
-     - -0.03 / -0.40 / -2.27
+     - -0.03 / -0.40 / -2.26
      - -0.03 / -0.46 / -2.44
      - -0.03 / -0.42 / -2.45
    * - Blocker that compresses that tone by 1 dB, 30 dB only
@@ -449,8 +460,9 @@ within 0.36 us of en at every corner (``startup`` bench), and own row
 ``startup_enable_search`` holds this to 2.5 us, because the first strobe can
 come 4.0 us after en. With en tied to the supply, the bias starts on its own
 and settles within 1.17 us of the start of a 1 us ramp. Toggling en low and
-high again runs a new calibration, which ends on the same code when nothing
-has changed.
+high again runs a new calibration, which ends on the same code or on a
+neighbouring one, because an offset close to a decision level can be decided
+either way, so the output offset can move by one code step.
 
 What the trim does not do
 -------------------------
@@ -463,7 +475,7 @@ cancels it at 30 dB, but after a change to 18 or 6 dB the output moves by the
 gain difference times that offset. The ``channel`` bench with 1 mV applied at
 the input (``signoff sim signoff/lofcal_baseband.toml channel --corner tt --at
 vos=0.001 --samples 0``, extracted leaves) shows a step of 27.5 mV at the
-gain changes, against 1.49 mV with zero input. That offset must be removed ahead of the
+gain changes, against 1.50 mV with zero input. That offset must be removed ahead of the
 channel, or tracked by the receiver.
 
 Real-number model
@@ -678,10 +690,11 @@ d_i[6:0] and d_q[6:0] to each channel's DAC, and reads cmp_q_i and cmp_q_q.
      - -219 uV
      - +-1000 uV
      - iq
-   * - Output step of each channel at a gain change, zero input
-     - 0.80 mV
-     - 1.49 mV
-     - 3.25 mV
+   * - Output step of each channel at a change between adjacent gains (30, 18,
+       6, 18, 30 dB), zero input
+     - 0.81 mV
+     - 1.50 mV
+     - 3.29 mV
      - 10 mV max
      - iq
    * - Calibration time of both channels from enable

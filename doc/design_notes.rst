@@ -775,8 +775,8 @@ Large-signal figures
 ``make large-signal`` runs the five benches of ``benches/large_signal.toml``
 at one corner (``CORNER=tt`` unless given), three at a time, and prints one
 table. It is not part of CI and holds no row. Every bench simulates the
-channel with every leaf extracted, driven through the 200
-Ohm a side source of ``benches/source.sp`` with 1 pF on each output. The
+channel with every leaf extracted, driven through the 200 Ohm a side source
+of ``benches/source.sp``, with vcm through 100 Ohm and 1 pF on each output. The
 selects are static sources that the decks switch with ``alter``, and the DAC
 stays at code 64 without a calibration, which leaves -8.4 mV at the output
 at tt (half an LSB, -0.27 mV at the input). Input levels are the peak
@@ -834,11 +834,11 @@ Results
 
 Every figure below comes from ``make large-signal CORNER=<corner>``, that is
 ``signoff sim benches/large_signal.toml <bench> --corner <corner> --samples
-0`` for each bench, on the design with every leaf extracted. The selects are
-static in these benches, so the switching itself does not enter them. With
-five leaves extracted the same benches gave the same THD, 1 dB points and
-in-band IIP3 within 0.2 dB, while the out-of-band IIP3 rose by 0.5 to 0.6 dB
-and the blocker that takes 1 dB off the small tone by 0.3 to 0.5 dB, because
+0`` for each bench, on the design with every leaf extracted and vcm through
+100 Ohm. The selects are static in these benches, so the switching itself
+does not enter them. With five leaves extracted the same benches gave the
+same THD, 1 dB points and in-band IIP3 within 0.2 dB, while the out-of-band
+IIP3 rose by 0.5 to 0.6 dB and the blocker that takes 1 dB off the small tone by 0.3 to 0.5 dB, because
 the drawn C_P puts the RC pole 4 % lower.
 
 .. list-table::
@@ -859,7 +859,7 @@ the drawn C_P puts the RC pole 4 % lower.
    * - Input 1 dB point, dBV, 30 / 18 / 6 dB
      - -29.0 / -17.0 / -5.2
      - -23.8 / -13.0 / -5.6
-     - -30.6 / -18.6 / -6.7
+     - -30.6 / -18.7 / -6.7
    * - In-band IIP3 (1 and 1.25 MHz), dBV, 30 / 18 / 6 dB
      - -8.8 / 0.2 / 9.4
      - -10.6 / -1.8 / 7.3
@@ -870,14 +870,14 @@ the drawn C_P puts the RC pole 4 % lower.
      - 3.16 / 3.09 / 3.07
    * - Out-of-band IIP3 (10 and 20.2 MHz), dBV, 30 dB
      - 15.1 (5.69 V)
-     - 15.2 (5.79 V)
+     - 15.2 (5.78 V)
      - 14.1 (5.06 V)
    * - IM3 growth out of band, dB per dB
      - 2.95
      - 2.94
      - 2.96
    * - Small tone's change with a 0.1 / 0.4 / 1 V blocker, dB
-     - -0.03 / -0.40 / -2.27
+     - -0.03 / -0.40 / -2.26
      - -0.03 / -0.46 / -2.44
      - -0.03 / -0.42 / -2.45
    * - Blocker that takes 1 dB off the small tone, dBV
@@ -1352,6 +1352,24 @@ CI time with ten extractions
    lofcal_bias, 14724 s in all. The same work thus took 15 % longer an hour
    later on the same machine.
 
+CI time on a slower machine
+---------------------------
+
+Every channel bench drives vcm through 100 Ohm, and that costs no run time:
+the ``channel`` bench at tt took 255 s that way and 260 s with an ideal vcm,
+the two run side by side on this machine. The same bench took 181 s in the
+last landing's session, so this machine runs it about 1.4 times slower. The
+clean-clone ``.ci/run`` of the commit that put the resistor in, alone on the
+machine with an empty HOME, took 2618 s (43 min 38 s), over the 30 minutes
+that CI must keep on 8 cores. Its run times (each run folder's first to last
+file, summed by configuration) were 19804 s for lofcal_baseband, 7380 s for
+lofcal_iq, 558 s for lofcal_crossings, 63 s for a1_switch_drive, 34 s for
+comparator, 20 s for a1_core, 17 s for tow_thomas_rc, 14 s for trim_dac, 11 s
+each for a1_load and rc_pole, 8 s for opamp_fd and 6 s for lofcal_bias,
+27927 s in all. That is 1.9 times the last landing's 14724 s, more than the
+lone bench's 1.4, and where the rest goes under the full load has not been
+traced.
+
 Open points
 -----------
 
@@ -1370,14 +1388,16 @@ The switch drive's level detectors are ratioed inverters with a weak pMOS,
 and their outputs slow by about 6 ns for each fF of wiring at ss_cold. The
 drawn drive keeps some 11 fF on each, which holds the rising dead time at
 303 ns there against 212 ns on the schematic and makes the zero-input step
-at the gain changes the largest at ss_cold (3.25 mV). A stronger detector
+at the gain changes the largest at ss_cold (3.27 mV). A stronger detector
 pMOS would cut the sensitivity but moves the detector's level, and that has
 not been tried.
 
-CI takes 19 min 38 s to 22 min 38 s on this machine with every leaf
-extracted, 11 % more than the same benches with five in the same hour. The machine ran 1.6 to 1.7 times faster than
-in the last landing's session, so on a machine as slow as that one CI would
-take about 32 minutes (section "CI time with ten extractions").
+CI took 19 min 38 s to 22 min 38 s with every leaf extracted on the machine
+of the landing that drew them, and 43 min 38 s on a slower one, over the
+30 minutes that CI must keep on 8 cores (sections "CI time with ten
+extractions" and "CI time on a slower machine"). The fingers and dummies of
+the first five leaves (the A1 core's 468 transistors, the DAC's ring of
+dummies) are what is left to trim.
 
 The own-well islands of pairs 3 and 1 have no dummy devices at their ends,
 while pair 12's rows, the tails and the resistor array do. The plan asks for
@@ -1395,7 +1415,8 @@ Crossed corners
 ``make crossings`` runs each block's shortest bench once at the four
 crossings that the specification's ranges allow (``benches/crossings.sh``
 with ``benches/crossings.toml``). The run below has every one of the ten
-leaves extracted, from the design as committed here.
+leaves extracted, from the design as committed here, and its channel benches
+drive vcm through 100 Ohm.
 
 .. list-table::
    :header-rows: 1
@@ -1441,10 +1462,10 @@ leaves extracted, from the design as committed here.
      - 32.1 / 40.6
      - 38.3 / 48.4
    * - CMFB and A1 CM margins, deg (stability)
-     - 57.5, 55.6, 89.0
-     - 71.2, 71.1, 90.7
+     - 57.4, 55.6, 89.0
+     - 71.1, 71.1, 90.6
      - 61.7, 60.6, 93.6
-     - 60.7, 58.4, 87.3
+     - 60.7, 58.4, 87.2
    * - Op-amp GBW, MHz (opamp)
      - 111
      - 95

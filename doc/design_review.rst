@@ -503,3 +503,9 @@ built yet and stand in ``signoff/pending``.
        above vcm at 63.9, 48.3 and 87.6 mV (tt, ss_cold, ff_hot), against a
        window of 35 to 110 mV that a swapped sense pair or a loop gain a
        quarter as large fails.
+   * - R36
+     - Gain changes draw charge from vcm, whose source the benches kept ideal.
+     - moderate
+     - The datasheet names a source of at most 100 Ohm, and every channel
+       bench drives vcm through it.
+     - Every channel row.

@@ -44,8 +44,9 @@ Every bench that contains the channel (`channel`, `channel_offset`, `channel_blo
 simulates the extracted layouts of all ten leaves (lofcal_bias, rc_pole, the
 A1 core, a1_switch_drive, a1_sink, a1_cmfb, the trim DAC, both op-amp leaves,
 tow_thomas_rc and the comparator); that is "extracted leaves" in the Source
-column. The `opamp`, `bias` and `switch_drive` benches run their blocks'
-extracted leaves too.
+column. They drive the input through 200 Ohm a side and vcm through 100 Ohm,
+as from a reference buffer, and load each output with 1 pF. The `opamp`,
+`bias` and `switch_drive` benches run their blocks' extracted leaves too.
 "Corners" means tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 85 C, low), and "mismatch" 20
 fixed-seed samples at tt.
@@ -56,9 +57,9 @@ fixed-seed samples at tt.
 | Residual with -20 mV applied | within +-1000 uV | -167 uV | | | channel_offset | extracted leaves |
 | Residual with -10 / +10 mV applied | within +-1000 uV | 17 / -17 uV | -140 to 140 uV | | channel_offset | extracted leaves |
 | Residual with -24 mV applied, ss_cold | within +-1000 uV | | 131 uV | | channel_offset | extracted leaves |
-| Output step at the gain changes | at most 10 mV | 1.49 mV | 0.80 to 3.25 mV | 1.02 to 4.37 mV | channel | extracted leaves |
-| Output step, 18 dB requested from enable | at most 10 mV | 0.81 mV | 0.57 to 1.14 mV | | channel_gain18 | extracted leaves |
-| Output step at 30 to 18 and 18 to 30 dB with a 15 MHz blocker of 100 mV peak differential | at most 10 mV (own row) | 1.11 mV | 1.11 to 2.06 mV | | channel_blocker | extracted leaves |
+| Output step at a change between adjacent gains (30, 18, 6, 18, 30 dB) | at most 10 mV | 1.50 mV | 0.80 to 3.27 mV | 0.99 to 4.40 mV | channel | extracted leaves |
+| Output step, 18 dB requested from enable | at most 10 mV | 0.80 mV | 0.56 to 1.18 mV | | channel_gain18 | extracted leaves |
+| Output step at 30 to 18 and 18 to 30 dB with a 15 MHz blocker of 100 mV peak differential | at most 10 mV (own row) | 1.09 mV | 1.09 to 2.09 mV | | channel_blocker | extracted leaves |
 | Gain step 30 to 18 dB | 11.5 to 12.5 dB | 12.00 dB | 11.90 to 12.01 dB | 11.94 to 12.11 dB | ac | extracted leaves |
 | Gain step 18 to 6 dB | 11.5 to 12.5 dB | 12.00 dB | 11.94 to 12.01 dB | 11.96 to 12.07 dB | ac | extracted leaves |
 | DC gain at max gain, with its sign | 28 to 36 | 31.0 | 30.4 to 31.0 | | ac | extracted leaves |
@@ -68,7 +69,7 @@ fixed-seed samples at tt.
 | Power after calibration | at most 7 mW | 3.32 mW | | | channel | extracted leaves |
 | Phase margin, op-amp 1 / op-amp 2 loops | at least 45 deg | 91 / 87 deg | 88 / 82 deg worst | | stability | extracted leaves |
 | Crossover over f_rc, op-amp 1 / op-amp 2 | 25 to 66 | 39.2 / 49.2 | 33.8 to 52.4 | | stability | extracted leaves |
-| Phase margin, op-amp 1 / op-amp 2 CMFB | at least 45 deg | 65 / 64 deg | 63 / 62 deg worst | | stability | extracted leaves |
+| Phase margin, op-amp 1 / op-amp 2 CMFB | at least 45 deg | 65 / 64 deg | 63 / 61 deg worst | | stability | extracted leaves |
 | Phase margin, A1 common-mode loop | at least 45 deg | 90 deg | 89 deg worst | | stability | extracted leaves |
 | Bias start-up after the supply ramp | at most 5 us | 0.98 us | 1.17 us worst | | startup | extracted leaves |
 | Bias start-up after enable | at most 5 us | 0.20 us | 0.36 us worst | | startup | extracted leaves |
@@ -160,7 +161,7 @@ channels.
 | -3 dB bandwidth imbalance, 30 dB (stretch) | within +-0.5 % | | | -0.24 to 0.24 % | iq_ac |
 | Residual of I / Q, +10 mV at I and -10 mV at Q | within +-1000 uV | -17 / 17 uV | -140 to 140 uV | | iq_offset |
 | Residual of I / Q, zero input | within +-1000 uV | -271 / -271 uV | -318 to -219 uV | | iq |
-| Output step of I / Q at the gain changes | at most 10 mV | 1.49 / 1.49 mV | 0.80 to 3.25 mV | | iq |
+| Output step of I / Q at a change between adjacent gains (30, 18, 6, 18, 30 dB) | at most 10 mV | 1.50 / 1.50 mV | 0.81 to 3.29 mV | | iq |
 | Calibration time of both channels | at most 20 us | 18.3 us | 18.3 us | | iq |
 | Power of the pair after calibration | at most 14 mW | 6.47 mW | | | iq |
 | Pair's logic testbench failures, 29 checks | 0 | 0 | | | logic_iq |
@@ -170,8 +171,10 @@ channels.
 
 Each channel calibrates in the pair as it does alone: at every corner the
 residuals of the `iq` and `iq_offset` benches equal the single channel's
-(`channel`, `channel_offset` at +-10 mV) to within 0.01 uV, and the output
-steps to within 2 uV, so neither search disturbs the other. The gain imbalance is
+(`channel`, `channel_offset` at +-10 mV) to within 0.01 uV, so neither
+search disturbs the other. The pair's output steps lie 3 to 19 uV above the
+single channel's, because both channels draw their charge at a gain change
+from the one vcm pin through its 100 Ohm source. The gain imbalance is
 small because the bias is shared, and the phase imbalance comes from what
 each channel owns, first the filter resistors. R_P is therefore drawn 5.73 um
 wide and R_FB, R2 and R_Q 2.85 um wide, which took one channel's spread of
