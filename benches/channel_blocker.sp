@@ -6,9 +6,7 @@ gain changes with a 15 MHz blocker at the input, each beside a twin run without 
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-* vcm from a reference buffer of 100 Ohm
-vcm vcm_ref 0 0.5
-rvcm vcm_ref vcm 100
+.include vcm_source.sp
 
 * 100 mV peak differential through 200 Ohm a side
 vd vd 0 sin(0 0.1 15meg)

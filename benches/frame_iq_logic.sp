@@ -7,9 +7,7 @@
 .options reltol=1e-4 klu itl1=500
 
 vdd vdd 0 {vdd}
-* vcm from a reference buffer of 100 Ohm
-vcm vcm_ref 0 0.5
-rvcm vcm_ref vcm 100
+.include vcm_source.sp
 
 * input offsets, then a 1 mV gain test step into both channels at the end of the run
 vd vd 0 pwl(0 0 {ttest} 0 {ttest+10n} 1m)

@@ -2,9 +2,7 @@
 .include source.sp
 .include static_levels.sp
 
-* vcm from a reference buffer of 100 Ohm
-vcm vcm_ref 0 0.5
-rvcm vcm_ref vcm 100
+.include vcm_source.sp
 vd vd 0 dc 0 ac 1
 xsource_i vd vcm_ref inp_i inn_i source
 xsource_q vd vcm_ref inp_q inn_q source

@@ -3,9 +3,7 @@
 .include static_levels.sp
 .param vos=0
 
-* vcm from a reference buffer of 100 Ohm
-vcm vcm_ref 0 0.5
-rvcm vcm_ref vcm 100
+.include vcm_source.sp
 vd vd 0 dc 0 ac 1
 xsource vd vcm_ref inp inn source vos={vos}
 

@@ -4,9 +4,7 @@
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-* vcm from a reference buffer of 100 Ohm
-vcm vcm_ref 0 0.5
-rvcm vcm_ref vcm 100
+.include vcm_source.sp
 xsource vd vcm_ref inp inn source
 
 xchan vdd 0 en inp inn vcm outp outn sel12 sel3 d0 d1 d2 d3 d4 d5 d6 cal cmp_clk cmp_q lofcal_channel

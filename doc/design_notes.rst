@@ -838,8 +838,8 @@ Every figure below comes from ``make large-signal CORNER=<corner>``, that is
 100 Ohm. The selects are static in these benches, so the switching itself
 does not enter them. With five leaves extracted the same benches gave the
 same THD, 1 dB points and in-band IIP3 within 0.2 dB, while the out-of-band
-IIP3 rose by 0.5 to 0.6 dB and the blocker that takes 1 dB off the small tone by 0.3 to 0.5 dB, because
-the drawn C_P puts the RC pole 4 % lower.
+IIP3 rose by 0.5 to 0.6 dB and the blocker that takes 1 dB off the small tone
+by 0.3 to 0.5 dB, because the drawn C_P puts the RC pole 4 % lower.
 
 .. list-table::
    :header-rows: 1
